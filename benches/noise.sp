@@ -1,0 +1,56 @@
+pangap noise bench: output noise at the design codes and at the lowest slope code
+.include netlist/pangap_core.spice
+.include netlist/pangap.spice
+.include benches/fixture.spice
+
+vsupply supply 0 {vdd} ac 0
+rsupply supply vdd 10
+xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap
+
+.control
+
+* design codes
+op
+let vref_v = v(vref)
+echo "vref_v = $&vref_v"
+noise v(vref) vsupply dec 20 10 100k
+let vn16 = onoise_spectrum[length(onoise_spectrum) - 1]*1e9
+setplot noise2
+let int16 = onoise_total*1e6
+
+* per-device densities at 100 khz for the block shares
+noise v(vref) vsupply lin 1 100k 100k 1
+setplot noise1
+print all > noise_share_16.txt
+
+* lowest slope code, where vbe1 runs at a quarter of its current
+alterparam slope=0
+reset
+op
+let vref0_v = v(vref)
+echo "vref_v = $&vref0_v"
+noise v(vref) vsupply dec 20 10 100k
+let vn0 = onoise_spectrum[length(onoise_spectrum) - 1]*1e9
+setplot noise2
+let int0 = onoise_total*1e6
+noise v(vref) vsupply lin 1 100k 100k 1
+setplot noise1
+print all > noise_share_0.txt
+
+echo "vn_100k_code16_nv = $&vn16"
+echo "vn_100k_code0_nv = $&vn0"
+echo "vn_int_code16_uv = $&int16"
+echo "vn_int_code0_uv = $&int0"
+let vn_100k_nv = vn16
+if vn0 > vn16
+  let vn_100k_nv = vn0
+end
+let vn_int_uv = int16
+if int0 > int16
+  let vn_int_uv = int0
+end
+echo "vn_100k_nv = $&vn_100k_nv"
+echo "vn_int_uv = $&vn_int_uv"
+.endc
+.end

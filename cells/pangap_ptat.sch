@@ -1,0 +1,194 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {delta vbe / r core} 0 -560 0 0 0.4 0.4 {}
+T {nmos line and cascode gates} 1000 -560 0 0 0.4 0.4 {}
+T {start-up} 2200 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
+C {opin.sym} -300 -500 0 0 {name=p3 lab=vbp}
+C {opin.sym} -300 -460 0 0 {name=p4 lab=vbpc}
+C {opin.sym} -300 -420 0 0 {name=p5 lab=vbn}
+C {opin.sym} -300 -380 0 0 {name=p6 lab=vbnc}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=sense}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=sense}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=s3}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
+T {ptat unit, 0.25 v overdrive} 60 -420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=M3c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=l5 lab=s3}
+C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=vbpc}
+C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=d1}
+C {lab_pin.sym} 20 -280 0 1 {name=l8 lab=vdd}
+T {unit cascode} 60 -300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=M1 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 1 {name=l9 lab=d1}
+C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=d1}
+C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=e1}
+C {lab_pin.sym} 20 -160 0 1 {name=l12 lab=vss}
+T {long l, matched to m2} 60 -180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 0 -40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -70 0 1 {name=l13 lab=e1}
+C {lab_pin.sym} -20 -40 0 0 {name=l14 lab=e1}
+C {lab_pin.sym} 20 -10 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 20 -40 0 1 {name=l16 lab=vss}
+T {unit emitter} 60 -60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M4 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=vbp}
+C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=s4}
+C {lab_pin.sym} 420 -400 0 1 {name=l20 lab=vdd}
+T {ptat unit, diode of vbp} 460 -420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -280 0 0 {name=M4c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -310 0 1 {name=l21 lab=s4}
+C {lab_pin.sym} 380 -280 0 0 {name=l22 lab=vbpc}
+C {lab_pin.sym} 420 -250 0 1 {name=l23 lab=vbp}
+C {lab_pin.sym} 420 -280 0 1 {name=l24 lab=vdd}
+T {unit cascode} 460 -300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M2 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -190 0 1 {name=l25 lab=vbp}
+C {lab_pin.sym} 380 -160 0 0 {name=l26 lab=d1}
+C {lab_pin.sym} 420 -130 0 1 {name=l27 lab=r}
+C {lab_pin.sym} 420 -160 0 1 {name=l28 lab=vss}
+T {holds r at the q1 anode} 460 -180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rhigh.sym} 420 -40 0 0 {name=R1 w=2u l=19.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -70 0 1 {name=l29 lab=r}
+C {lab_pin.sym} 420 -10 0 1 {name=l30 lab=e8}
+T {nf vt ln 8 / iu, 13.7 k} 460 -60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 400 80 0 0 {name=Q8a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 50 0 1 {name=l31 lab=e8}
+C {lab_pin.sym} 380 80 0 0 {name=l32 lab=e8}
+C {lab_pin.sym} 420 110 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 420 80 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 80 0 0 {name=Q8b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 50 0 1 {name=l35 lab=e8}
+C {lab_pin.sym} 480 80 0 0 {name=l36 lab=e8}
+C {lab_pin.sym} 520 110 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 520 80 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 80 0 0 {name=Q8c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 50 0 1 {name=l39 lab=e8}
+C {lab_pin.sym} 580 80 0 0 {name=l40 lab=e8}
+C {lab_pin.sym} 620 110 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 620 80 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 80 0 0 {name=Q8d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 50 0 1 {name=l43 lab=e8}
+C {lab_pin.sym} 680 80 0 0 {name=l44 lab=e8}
+C {lab_pin.sym} 720 110 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 720 80 0 1 {name=l46 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q8e model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 170 0 1 {name=l47 lab=e8}
+C {lab_pin.sym} 380 200 0 0 {name=l48 lab=e8}
+C {lab_pin.sym} 420 230 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 420 200 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 200 0 0 {name=Q8f model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 170 0 1 {name=l51 lab=e8}
+C {lab_pin.sym} 480 200 0 0 {name=l52 lab=e8}
+C {lab_pin.sym} 520 230 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 520 200 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=Q8g model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 170 0 1 {name=l55 lab=e8}
+C {lab_pin.sym} 580 200 0 0 {name=l56 lab=e8}
+C {lab_pin.sym} 620 230 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 620 200 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Q8h model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 170 0 1 {name=l59 lab=e8}
+C {lab_pin.sym} 680 200 0 0 {name=l60 lab=e8}
+C {lab_pin.sym} 720 230 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 720 200 0 1 {name=l62 lab=vss}
+T {eight separate unit emitters} 400 250 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=M5 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 980 -400 0 0 {name=l64 lab=vbp}
+C {lab_pin.sym} 1020 -370 0 1 {name=l65 lab=s5}
+C {lab_pin.sym} 1020 -400 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -280 0 0 {name=M5c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -310 0 1 {name=l67 lab=s5}
+C {lab_pin.sym} 980 -280 0 0 {name=l68 lab=vbpc}
+C {lab_pin.sym} 1020 -250 0 1 {name=l69 lab=vbn}
+C {lab_pin.sym} 1020 -280 0 1 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=M6c l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -70 0 1 {name=l71 lab=vbn}
+C {lab_pin.sym} 980 -40 0 0 {name=l72 lab=vbnc}
+C {lab_pin.sym} 1020 -10 0 1 {name=l73 lab=s6}
+C {lab_pin.sym} 1020 -40 0 1 {name=l74 lab=vss}
+T {nmos unit cascode} 1060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 80 0 0 {name=M6 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 50 0 1 {name=l75 lab=s6}
+C {lab_pin.sym} 980 80 0 0 {name=l76 lab=vbn}
+C {lab_pin.sym} 1020 110 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1020 80 0 1 {name=l78 lab=vss}
+T {nmos unit, diode of vbn} 1060 60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=M7 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -430 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1380 -400 0 0 {name=l80 lab=vbp}
+C {lab_pin.sym} 1420 -370 0 1 {name=l81 lab=s7}
+C {lab_pin.sym} 1420 -400 0 1 {name=l82 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -280 0 0 {name=M7c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -310 0 1 {name=l83 lab=s7}
+C {lab_pin.sym} 1380 -280 0 0 {name=l84 lab=vbpc}
+C {lab_pin.sym} 1420 -250 0 1 {name=l85 lab=vbnc}
+C {lab_pin.sym} 1420 -280 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -40 0 0 {name=M8 l=14u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -70 0 1 {name=l87 lab=vbnc}
+C {lab_pin.sym} 1380 -40 0 0 {name=l88 lab=vbnc}
+C {lab_pin.sym} 1420 -10 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1420 -40 0 1 {name=l90 lab=vss}
+T {1/8 of the unit, wide-swing gate} 1460 -60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M9 l=12u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=l92 lab=vbpc}
+C {lab_pin.sym} 1820 -370 0 1 {name=l93 lab=vbpc}
+C {lab_pin.sym} 1820 -400 0 1 {name=l94 lab=vdd}
+T {1/8 of the unit, wide-swing gate} 1860 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -40 0 0 {name=M10c l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -70 0 1 {name=l95 lab=vbpc}
+C {lab_pin.sym} 1780 -40 0 0 {name=l96 lab=vbnc}
+C {lab_pin.sym} 1820 -10 0 1 {name=l97 lab=s10}
+C {lab_pin.sym} 1820 -40 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 80 0 0 {name=M10 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 50 0 1 {name=l99 lab=s10}
+C {lab_pin.sym} 1780 80 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 1820 110 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1820 80 0 1 {name=l102 lab=vss}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=S1 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 2220 -370 0 1 {name=l105 lab=st}
+C {lab_pin.sym} 2220 -400 0 1 {name=l106 lab=vdd}
+T {weak pull-up, about 0.2 ua} 2260 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -160 0 0 {name=S2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -190 0 1 {name=l107 lab=st}
+C {lab_pin.sym} 2180 -160 0 0 {name=l108 lab=d1}
+C {lab_pin.sym} 2220 -130 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 2220 -160 0 1 {name=l110 lab=vss}
+T {holds st low once the core runs} 2260 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -160 0 0 {name=S3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -190 0 1 {name=l111 lab=vbp}
+C {lab_pin.sym} 2580 -160 0 0 {name=l112 lab=st}
+C {lab_pin.sym} 2620 -130 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 2620 -160 0 1 {name=l114 lab=vss}
+T {pulls vbp down from the zero state} 2660 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -40 0 0 {name=S4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -70 0 1 {name=l115 lab=vbpc}
+C {lab_pin.sym} 2580 -40 0 0 {name=l116 lab=st}
+C {lab_pin.sym} 2620 -10 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 2620 -40 0 1 {name=l118 lab=vss}
+T {opens the cascodes, which an idle vbpc keeps off} 2660 -60 0 0 0.2 0.2 {}

@@ -1,0 +1,2 @@
+package ifneeded pangap::trim 1.0 [list source [file join $dir trim.tcl]]
+package ifneeded pangap::noise 1.0 [list source [file join $dir noise.tcl]]
