@@ -1,4 +1,4 @@
-.param slope=16 curv=10
+.param slope=16 curv=12
 .func pin_r(bit) {1k + (1 - bit)*1e12}
 
 * trim pins, each tied to vdd or vss through 1 k

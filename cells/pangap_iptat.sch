@@ -99,15 +99,15 @@ C {lab_pin.sym} 1420 -370 0 1 {name=l55 lab=vbqc}
 C {lab_pin.sym} 1420 -400 0 1 {name=l56 lab=vdd}
 T {1/8 of the unit, wide-swing gate} 1460 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M9 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M9 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1820 -370 0 1 {name=l59 lab=g1}
 C {lab_pin.sym} 1820 -400 0 1 {name=l60 lab=vdd}
-T {1/100 of iu leaves no zero state} 1860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -280 0 0 {name=M10 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1/10 of iu: no zero state, and the loop is up within 2 us} 1860 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -280 0 0 {name=M10 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -310 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1780 -280 0 0 {name=l62 lab=vbp}
 C {lab_pin.sym} 1820 -250 0 1 {name=l63 lab=d5}
 C {lab_pin.sym} 1820 -280 0 1 {name=l64 lab=vdd}
-T {pulls vbqc away from vdd at power-up} 1860 -300 0 0 0.2 0.2 {}
+T {1/10 of iu pulls vbqc away from vdd within a microsecond of power-up} 1860 -300 0 0 0.2 0.2 {}

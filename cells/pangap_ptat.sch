@@ -13,6 +13,7 @@ C {opin.sym} -300 -500 0 0 {name=p3 lab=vbp}
 C {opin.sym} -300 -460 0 0 {name=p4 lab=vbpc}
 C {opin.sym} -300 -420 0 0 {name=p5 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p6 lab=vbnc}
+C {opin.sym} -300 -340 0 0 {name=p8 lab=vbps}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=sense}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -174,12 +175,12 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 2220 -370 0 1 {name=l105 lab=st}
 C {lab_pin.sym} 2220 -400 0 1 {name=l106 lab=vdd}
 T {weak pull-up, about 0.2 ua} 2260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -160 0 0 {name=S2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -160 0 0 {name=S2 l=7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -190 0 1 {name=l107 lab=st}
-C {lab_pin.sym} 2180 -160 0 0 {name=l108 lab=d1}
+C {lab_pin.sym} 2180 -160 0 0 {name=l108 lab=vbn}
 C {lab_pin.sym} 2220 -130 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2220 -160 0 1 {name=l110 lab=vss}
-T {holds st low once the core runs} 2260 -180 0 0 0.2 0.2 {}
+T {two nmos units: st falls once the core carries about half of s1's current. it senses current, because d1 can stay high with the core off} 2260 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -160 0 0 {name=S3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -190 0 1 {name=l111 lab=vbp}
 C {lab_pin.sym} 2580 -160 0 0 {name=l112 lab=st}
@@ -192,3 +193,13 @@ C {lab_pin.sym} 2580 -40 0 0 {name=l116 lab=st}
 C {lab_pin.sym} 2620 -10 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2620 -40 0 1 {name=l118 lab=vss}
 T {opens the cascodes, which an idle vbpc keeps off} 2660 -60 0 0 0.2 0.2 {}
+
+T {stage bias line} 2200 80 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2220 200 0 0 {name=RF w=0.5u l=584u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2220 170 0 1 {name=l119 lab=vbp}
+C {lab_pin.sym} 2220 230 0 1 {name=l120 lab=vbps}
+T {300 k: keeps the stage gates off the core loop and filters core noise above 30 khz} 2260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2620 200 0 0 {name=CF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2620 230 0 1 {name=l122 lab=vbps}
+T {5 pf to vdd, so the stage gates follow the supply} 2660 180 0 0 0.2 0.2 {}

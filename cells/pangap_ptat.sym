@@ -15,6 +15,7 @@ B 5 117.5 -62.5 122.5 -57.5 {name=vbp dir=out}
 B 5 117.5 -32.5 122.5 -27.5 {name=vbpc dir=out}
 B 5 117.5 -2.5 122.5 2.5 {name=vbn dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=vbnc dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=vbps dir=out}
 B 5 -122.5 -2.5 -117.5 2.5 {name=sense dir=in}
 L 7 -120 -60 -100 -60 {}
 L 7 -120 60 -100 60 {}
@@ -30,3 +31,5 @@ T {vbp} 60 -65 0 0 0.2 0.2 {}
 T {vbpc} 55 -35 0 0 0.2 0.2 {}
 T {vbn} 60 -5 0 0 0.2 0.2 {}
 T {vbnc} 55 25 0 0 0.2 0.2 {}
+L 7 100 60 120 60 {}
+T {vbps} 55 55 0 0 0.2 0.2 {}

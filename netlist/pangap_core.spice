@@ -4,7 +4,7 @@
 + vbp ptat_sense vbq iptat_sense k1 sense1 k2 sense2 k3 sense3 k4 sense4
 
 * bias
-xptat vdd vss vbp vbpc vbn vbnc ptat_sense pangap_ptat
+xptat vdd vss vbp vbpc vbn vbnc vbps ptat_sense pangap_ptat
 xiptat vdd vss vbp vbq vbqc iptat_sense pangap_iptat
 
 * vbe1
@@ -13,13 +13,14 @@ xvbe1 vdd vss vbp vbpc vbq vbqc
 + trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe pangap_vbe1
 
 * summing stack
-xstage1 vdd vss vbp vbpc vbn vbnc vbe out1 k1 sense1 pangap_dvbe
-xstage2 vdd vss vbp vbpc vbn vbnc out1 out2 k2 sense2 pangap_dvbe
-xstage3 vdd vss vbp vbpc vbn vbnc out2 out3 k3 sense3 pangap_dvbe
-xstage4 vdd vss vbp vbpc vbn vbnc out3 vref k4 sense4 pangap_dvbe
+xstage1 vdd vss vbps vbpc vbn vbnc vbe out1 k1 sense1 pangap_dvbe
+xstage2 vdd vss vbps vbpc vbn vbnc out1 out2 k2 sense2 pangap_dvbe
+xstage3 vdd vss vbps vbpc vbn vbnc out2 out3 k3 sense3 pangap_dvbe
+xstage4 vdd vss vbps vbpc vbn vbnc out3 vref k4 sense4 pangap_dvbe
 
 * wire loads, estimated for about 300 um of metal2 on a bias line and 100 um between stages
-cwire_vbp vbp vss 50f
+cwire_vbp vbp vss 20f
+cwire_vbps vbps vss 40f
 cwire_vbpc vbpc vss 50f
 cwire_vbn vbn vss 50f
 cwire_vbnc vbnc vss 50f

@@ -1,0 +1,97 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require pangap::trim
+package require pangap::bench
+source [file join $root tcl design.tcl]
+
+# typical models, as the sign-off header gives them at tt_27c_3v3
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set header {}
+foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+    lappend header ".lib [file join $models $file] $section"
+}
+lappend header ".option seed=1" ".temp 27" ".param vdd=3.3"
+foreach cell {pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe} {
+    lappend header ".include [file join $root build netlist $cell.spice]"
+}
+
+set folder [file join $root build characterise]
+file mkdir $folder
+set init [open [file join $folder .spiceinit] w]
+puts $init "set num_threads=1"
+foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+    puts $init "osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
+}
+close $init
+cd $folder
+
+proc sweep {name curv slope} {
+    global folder header
+    pangap::bench::simulate $folder $name $header [join [list \
+        "alterparam curv=$curv" "alterparam slope=$slope" "reset" \
+        "dc temp -40 85 1" "wrdata $name.txt v(vref)" {echo "done = 1"}] \n] done
+    set values {}
+    set handle [open [file join $folder $name.txt]]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] >= 2} {
+            lappend values [list [lindex $line 0] [lindex $line 1]]
+        }
+    }
+    close $handle
+    if {[llength $values] != 126} {
+        error "$name gave [llength $values] points, not 126"
+    }
+    return $values
+}
+
+# box figure and chord slope of a curve of {temp vref} pairs
+proc box {curve} {
+    set values [lmap point $curve {lindex $point 1}]
+    set v27 [lindex $curve 67 1]
+    set v85 [lindex $curve 125 1]
+    set tc [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])/($v27*125)*1e6}]
+    return [list $tc [expr {($v85 - $v27)/58.0}] $v27]
+}
+
+# another slope code only moves vbe1 by NF(T) VT(T) ln D
+proc shifted {curve ratio} {
+    lmap point $curve {
+        lassign $point temp vref
+        list $temp [expr {$vref + [pangap::nf $temp $::pangap::design]*[pangap::vt [expr {$temp + 273.15}]]*$ratio}]
+    }
+}
+
+set dac [dict get $pangap::design dac]
+puts [format "%4s %5s %8s %10s %9s %9s" curv code tc_ppm slope_uv_k vref_v tc16_ppm]
+set best {}
+for {set curv 0} {$curv < 16} {incr curv} {
+    set curve [sweep curv$curv $curv 16]
+    set choice {}
+    for {set code 0} {$code < 32} {incr code} {
+        lassign [box [shifted $curve [lindex $dac $code]]] tc slope v27
+        if {$choice eq "" || $tc < [lindex $choice 1]} {
+            set choice [list $code $tc $slope $v27]
+        }
+    }
+    lassign $choice code tc slope v27
+    puts [format "%4d %5d %8.2f %10.2f %9.5f %9.2f" $curv $code $tc [expr {$slope*1e6}] $v27 [lindex [box $curve] 0]]
+    if {$best eq "" || $tc < [lindex $best 2]} {
+        set best [list $curv $code $tc $slope]
+    }
+}
+
+# the prediction checked by simulation at the design curv
+set curv [dict get $pangap::design curv]
+set curve [sweep curv$curv $curv 16]
+set choice {}
+for {set code 0} {$code < 32} {incr code} {
+    lassign [box [shifted $curve [lindex $dac $code]]] tc
+    if {$choice eq "" || $tc < [lindex $choice 1]} {
+        set choice [list $code $tc]
+    }
+}
+set code [lindex $choice 0]
+lassign [box [sweep check $curv $code]] tc slope v27
+puts "lowest box over curv: curv [lindex $best 0], code [lindex $best 1], [format %.2f [lindex $best 2]] ppm/C"
+puts "design curv $curv: predicted code $code, simulated [format %.2f $tc] ppm/C, chord slope [format %.3e $slope] V/K, vref [format %.5f $v27] V"
