@@ -5,11 +5,19 @@ CONFIG := signoff/pangap.toml
 BENCH ?= op
 CORNER ?= tt_27c_3v3
 
-.PHONY: all netlists sim test signoff characterise clean
+.PHONY: all setup netlists sim test signoff characterise resistors clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+# debian packages the project uses; the eda tools and the kit come with the machine
+setup:
+	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 \
+	  && command -v patch >/dev/null && command -v rsync >/dev/null \
+	  || { apt-get update -qq && apt-get install -y -qq tcl tcllib patch rsync >/dev/null; }
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 kit under PDK_ROOT"; exit 1; }
+
+netlists: setup $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist build/home/.xschem
@@ -20,7 +28,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
 signoff: netlists
@@ -28,6 +36,9 @@ signoff: netlists
 
 characterise: netlists
 	tclsh tools/characterise.tcl
+
+resistors: netlists
+	tclsh tools/resistors.tcl
 
 clean:
 	rm -rf build

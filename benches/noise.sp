@@ -30,7 +30,7 @@ alterparam slope=0
 reset
 op
 let vref0_v = v(vref)
-echo "vref_v = $&vref0_v"
+echo "vref_code0_v = $&vref0_v"
 noise v(vref) vsupply dec 20 10 100k
 setplot const
 let vn0 = noise4.onoise_spectrum[length(noise4.onoise_spectrum) - 1]*1e9

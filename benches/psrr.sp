@@ -15,11 +15,12 @@ let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 ac dec 10 1 10meg
 let rejection = -db(v(vref))
-meas ac psrr_dc_db find rejection at=1
-meas ac psrr_10k_db find rejection at=10k
-meas ac psrr_1meg_db find rejection at=1meg
-echo "psrr_dc_db = $&psrr_dc_db"
-echo "psrr_10k_db = $&psrr_10k_db"
-echo "psrr_1meg_db = $&psrr_1meg_db"
+meas ac at_dc find rejection at=1
+meas ac at_10k find rejection at=10k
+meas ac at_1meg find rejection at=1meg
+wrdata psrr_curve.txt rejection
+echo "psrr_dc_db = $&at_dc"
+echo "psrr_10k_db = $&at_10k"
+echo "psrr_1meg_db = $&at_1meg"
 .endc
 .end

@@ -76,16 +76,19 @@ C {lab_pin.sym} 1020 -430 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 980 -400 0 0 {name=l38 lab=vbq}
 C {lab_pin.sym} 1020 -370 0 1 {name=l39 lab=s5}
 C {lab_pin.sym} 1020 -400 0 1 {name=l40 lab=vdd}
+T {unit copy of iq for the cascode gate} 1060 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -280 0 0 {name=M5c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -310 0 1 {name=l41 lab=s5}
 C {lab_pin.sym} 980 -280 0 0 {name=l42 lab=vbqc}
 C {lab_pin.sym} 1020 -250 0 1 {name=l43 lab=d5}
 C {lab_pin.sym} 1020 -280 0 1 {name=l44 lab=vdd}
+T {unit cascode} 1060 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=M6 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 1 {name=l45 lab=d5}
 C {lab_pin.sym} 980 -40 0 0 {name=l46 lab=d5}
 C {lab_pin.sym} 1020 -10 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 -40 0 1 {name=l48 lab=vss}
+T {nmos unit diode} 1060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -40 0 0 {name=M7 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=l49 lab=vbqc}
 C {lab_pin.sym} 1380 -40 0 0 {name=l50 lab=d5}

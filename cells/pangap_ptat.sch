@@ -117,11 +117,13 @@ C {lab_pin.sym} 1020 -430 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 980 -400 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 1020 -370 0 1 {name=l65 lab=s5}
 C {lab_pin.sym} 1020 -400 0 1 {name=l66 lab=vdd}
+T {unit copy of iu into the vbn diode} 1060 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -280 0 0 {name=M5c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -310 0 1 {name=l67 lab=s5}
 C {lab_pin.sym} 980 -280 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 1020 -250 0 1 {name=l69 lab=vbn}
 C {lab_pin.sym} 1020 -280 0 1 {name=l70 lab=vdd}
+T {unit cascode} 1060 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=M6c l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 1 {name=l71 lab=vbn}
 C {lab_pin.sym} 980 -40 0 0 {name=l72 lab=vbnc}
@@ -140,11 +142,13 @@ C {lab_pin.sym} 1420 -430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l80 lab=vbp}
 C {lab_pin.sym} 1420 -370 0 1 {name=l81 lab=s7}
 C {lab_pin.sym} 1420 -400 0 1 {name=l82 lab=vdd}
+T {unit copy of iu into the vbnc diode} 1460 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -280 0 0 {name=M7c l=3u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -310 0 1 {name=l83 lab=s7}
 C {lab_pin.sym} 1380 -280 0 0 {name=l84 lab=vbpc}
 C {lab_pin.sym} 1420 -250 0 1 {name=l85 lab=vbnc}
 C {lab_pin.sym} 1420 -280 0 1 {name=l86 lab=vdd}
+T {unit cascode} 1460 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -40 0 0 {name=M8 l=14u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=l87 lab=vbnc}
 C {lab_pin.sym} 1380 -40 0 0 {name=l88 lab=vbnc}
@@ -163,11 +167,13 @@ C {lab_pin.sym} 1820 -70 0 1 {name=l95 lab=vbpc}
 C {lab_pin.sym} 1780 -40 0 0 {name=l96 lab=vbnc}
 C {lab_pin.sym} 1820 -10 0 1 {name=l97 lab=s10}
 C {lab_pin.sym} 1820 -40 0 1 {name=l98 lab=vss}
+T {nmos unit cascode} 1860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 80 0 0 {name=M10 l=7u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 50 0 1 {name=l99 lab=s10}
 C {lab_pin.sym} 1780 80 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 1820 110 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1820 80 0 1 {name=l102 lab=vss}
+T {nmos unit sinks iu from the vbpc diode} 1860 60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=S1 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 1 {name=l103 lab=vdd}

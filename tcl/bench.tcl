@@ -43,3 +43,28 @@ proc pangap::bench::simulate {folder name header control wanted} {
     }
     return $values
 }
+
+# typical models as the sign-off header gives them at tt_27c_3v3, for runs outside sign-off
+proc pangap::bench::typical {folder} {
+    global env
+    variable root
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set header {}
+    foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+            cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+        lappend header ".lib [file join $kit models $file] $section"
+    }
+    lappend header ".option seed=1" ".temp 27" ".param vdd=3.3"
+    foreach cell {pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe} {
+        lappend header ".include [file join $root build netlist $cell.spice]"
+    }
+
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $init "osdi [file join $kit osdi $model.osdi]"
+    }
+    close $init
+    return $header
+}

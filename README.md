@@ -1,0 +1,84 @@
+# pangap
+
+pangap is a low-noise bandgap reference hard macro on IHP SG13G2 for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode (VBE1) plus four stacked ΔVBE stages, each an npn13G2 pair at a current-density ratio of 64. Because the stages are summed rather than one ΔVBE amplified by a resistor ratio, their noise adds in power. The output is about 1.043 V with 46 nV/rtHz at 100 kHz at the typical corner. A 5-bit code trims the slope, and a 4-bit code sets the curvature mix, which is held at a design value.
+
+```
+ vdd ──┬──────────────┬──────────────┬───────────────────────────────┐
+  ┌────┴─────┐   ┌────┴─────┐   ┌────┴──────┐   ┌───────┐      ┌───────┐
+  │ ptat     │──▶│ iptat    │──▶│ vbe1      │──▶│ dvbe  │▶ .. ▶│ dvbe  │──▶ vref
+  │ ΔVBE/R,  │   │ VBE/rppd │   │ npn diode │   │ x1    │      │ x4    │    (2 pF)
+  │ start-up │──▶│ loop     │   │ mix + DAC │   └───────┘      └───────┘
+  └──────────┘   └──────────┘   └───────────┘     ▲ filtered bias vbps from ptat
+                          trim_curv[3:0] ┘└ trim_slope[4:0]
+```
+
+## Results
+
+Every figure below comes from one run of `make signoff` (`signoff run signoff/pangap.toml`) on the schematic: the xschem netlists of the four leaf cells under the hand-written levels, with estimated wire loads. No figure comes from an extracted layout or from the model yet. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| output noise at 100 kHz | at most 60 nV/rtHz | 47.2 nV/rtHz | ss_m40c_3v0 | met |
+| integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.2 µVrms | ff_85c_3v6 | met |
+| box temperature coefficient after trim | at most 30 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
+| the same, stretch | at most 10 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
+| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.136 % | tt_27c_3v3 | met |
+| PSRR at DC | at least 55 dB | 65.1 dB | ff_85c_3v6 | met on the schematic; extracted stages not drawn yet |
+| settling after a 10 µs ramp | at most 20 µs | 28.4 µs | ss_m40c_3v0, -40 C | missed (24.4 µs at tt) |
+| settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met |
+| supply current | at most 400 µA | 264 µA | tt_27c_3v3 | met |
+| VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met |
+| sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met |
+| highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met |
+| phase margin of each buffer loop | at least 45 deg | 90.7 deg | ff_85c_3v6 | met |
+| model against transistors | at most 1 mV | | | not built |
+
+The project's own rows hold the start-up pull-downs below 1 % of the core branch after settling (worst 3.3e-5 %), the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | also the substrate |
+| vref | output | about 1.043 V into a 2 pF, high-impedance load |
+| trim_slope[4:0] | input, static, 0 or vdd | slope trim; code 16 is the design centre, one step moves VREF by about 2.28 mV at 27 C |
+| trim_curv[3:0] | input, static, 0 or vdd | IPTAT share of the VBE1 current, x = code/32; the design value is 12 |
+
+The trim pins drive switch gates directly and have no pull-downs, so they must be driven. In the netlists the buses are written as single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
+
+## Trim
+
+The tester reads VREF at 27 C and at 85 C with trim_slope at 16 and trim_curv at its design value. `pangap::trim_code` (tcl/trim.tcl) turns the two readings into the slope code whose chord slope is nearest the design's target, using the DAC table and NF(T) of the npn13G2. A part that needs a code beyond 0 or 31 gets the end code and a flag. Missing, garbled or non-physical readings are an error.
+
+```
+package require pangap::trim
+source tcl/design.tcl
+pangap::trim_code 1.0430 1.0433 12 $pangap::design   ;# code 16, flag ok
+```
+
+## Running
+
+The project needs the `signoff` command of this machine, ngspice 45, xschem and the IHP SG13G2 kit under $PDK_ROOT. The two commands below install the Debian packages they use, build the netlists from the schematics and run.
+
+```
+make signoff    # signoff run signoff/pangap.toml, every bench at every corner
+make test       # tests of the product Tcl
+```
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
+
+## Layout of the tree
+
+| folder | holds |
+|---|---|
+| cells/ | the xschem schematics and symbols of the leaf cells; pangap_vbe1 and pangap_dvbe are typed out by the scripts beside them |
+| netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
+| benches/ | the ngspice decks and Tcl command benches of the sign-off configuration |
+| tcl/ | the trim procedure, the design constants, the noise-share measurement and the bench helpers |
+| tools/ | the characterisation and resistor runs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the product Tcl, their cases and the planted faults |
+| doc/ | design review table and design notes |

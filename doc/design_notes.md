@@ -1,0 +1,64 @@
+# Design notes
+
+Each entry is a failure met while designing pangap, with its cause and the fix. Figures name the run that made them. "Schematic" means the xschem netlists of the four leaf cells under the hand-written levels, with the kit's automatic junction areas and the wire loads estimated in pangap_core.
+
+## Kit checks before the core
+
+The rhigh resistor of the PTAT core was measured alone before the core relied on it (`make resistors`, tt): 13.96 kΩ at 27 C for w = 2 µm, l = 19.6 µm, and -2319 ppm/K from -40 to 85 C, as the architecture assumed. The rppd of the IPTAT cell moves by +165 ppm/K. A single rhigh gives 15.21 nV/rtHz at 100 kHz in `.noise`, equal to 4kTR, so the poly resistors make thermal noise and the noise figures can be trusted on that point.
+
+## IPTAT cell: no room for an amplifier
+
+The first plan copied VBE onto the rppd resistor with a PMOS-input error amplifier and an NMOS follower. The amplifier's output has to sit one NMOS gate-source drop above VBE (1.3 V at tt), which is as high as the PMOS pair's own tail node, so the pair had 0.14 V or less across it at tt and none at ss, -40 C. The cell was changed to a mirror loop: an NMOS diode M1 stacked on the diode Qd and an NMOS follower M2 on the resistor, forced to equal currents by a cascoded PMOS mirror. Equal currents give equal gate-source drops, so the resistor sees VBE. The loop's gain is 0.63 at tt (stability bench), below one, so it needs no compensation.
+
+## IPTAT cell: zero state and late start
+
+The mirror loop has a zero-current state, and the cascode gate vbqc starts near vdd, which holds the PMOS cascodes off. With trickles of 1/100 of Iu into g1 and into the vbqc bias, the IPTAT current came in only 33 µs after power-up at -40 C, and VREF settled 45 µs after the end of a 10 µs ramp (startup bench, tt). Both trickles were raised to 1/10 of Iu (3 µm by 6 µm PMOS on vbp). The loop is now up before the ramp ends. The extra 0.4 µA in M1 shifts the VBE copy by a few millivolts, which the characterisation below includes.
+
+## PTAT core: start-up released on the wrong signal
+
+The first start-up released when the diode node d1 rose, which it also does with almost no current in the core, because M1 is then in weak inversion. While the stage gates loaded vbp with about 20 pF the core kept going after the start-up let go, but with the stage bias isolated (below) it fell back to nearly zero current with the start-up already released, and VREF stayed near 0.15 V. The release device S2 now senses current: two NMOS units on vbn pull the start-up node low only once the core carries about half of the weak pull-up's current. In the zero state vbn is zero, so the start-up acts. The release current after settling is below 2e-5 % of the core branch at tt (startup bench, row startup_release).
+
+## Core noise through the summing stages
+
+The noise bench at tt gave 49.6 nV/rtHz at 100 kHz, 18.5 nV of it from the PTAT core's own devices. An AC current injected on vbp reached VBE1 at 0.54 kΩ but each stage output at 4.3 kΩ at 100 kHz. The 9:1 source and the sink share vbp, so the current ratio of Q1 to Q8 holds, but the whole stage current moves, and the buffer holds node K less firmly as its loop gain falls with frequency. The stages now take their gates from vbps, a copy of vbp behind 300 kΩ of rppd with 5 pF to vdd inside pangap_ptat. This also takes 16 pF of gate capacitance off the core's loop. The output noise fell to 46.2 nV/rtHz (noise bench, tt, schematic).
+
+## Settling after a 10 µs ramp: missed
+
+The settle row (at most 20 µs after a 10 µs ramp) is missed at tt. Three attempts are recorded.
+
+| attempt | change | settle_us at -40 C | settle_us at 85 C |
+|---|---|---|---|
+| start | first integration | 26.4 | 45.3 |
+| 1 | vbqc trickle raised to 1/10 of Iu | not run | 31.4 |
+| 2 | g1 trickle raised to 1/10 of Iu | 20.3 | 31.4 |
+| 3 | stage bias behind an RC filter, current-sensing start-up, VBE1 gate filters returned to vss | 24.4 | 24.1 |
+
+All figures are from the startup bench at tt_27c_3v3 on the schematic. The remaining tail comes from the VBE1 cell. Its gate filters (790 kΩ on vbp and vbq, 600 kΩ on the PMOS mirror gate, each into about 8 pF) set poles near 25 to 40 kHz for the noise at 100 kHz, and they relax for about 10 µs after the bias lines settle. Meeting 20 µs with these filters needs a start-up assist that presets the filter nodes, or filter poles near 50 kHz with the noise made up elsewhere. The row stays in signoff/pending with its best figure, 24.4 µs.
+
+The third attempt returned the VBE1 gate filters to vss. With them to vdd the filtered gates were held off at power-up and I1 arrived late. The cost is supply rejection above a few hundred hertz: the PSRR bench gives 66.3 dB at DC but 23.7 dB at 10 kHz (tt). Only the DC figure is a row.
+
+## Summing stage
+
+A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 91 to 93 degrees at about 1 MHz (stability bench, tt). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe are therefore unused. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
+
+## Trim curvature and the centre code
+
+`make characterise` sweeps each trim_curv code at tt from -40 to 85 C at slope code 16 and predicts the other slope codes by adding NF(T) VT(T) ln D from the DAC table. The first run, at trim_curv 10, put the zero-TC point at code 12 with 27.7 ppm/C at code 16, and the lowest box over all trim_curv codes at trim_curv 12, code 14 (1.1 ppm/C). The design trim_curv was set to 12, and code 16 was centred there by scaling the VBE1 mirror output MN2 (and MN2B with it) by D(14)/D(16) = 0.841, from 41.52 µm to 34.92 µm. After the later changes to the bias cells the run gives the table below, with the design value at code 16.
+
+| trim_curv | best code | box (ppm/C) | at code 16 (ppm/C) |
+|---|---|---|---|
+| 0 | 6 | 3.93 | 73.8 |
+| 4 | 10 | 4.72 | 49.4 |
+| 8 | 13 | 3.53 | 25.6 |
+| 10 | 14 | 2.56 | 13.9 |
+| 11 | 15 | 1.57 | 8.1 |
+| 12 | 16 | 2.28 | 2.3 |
+| 13 | 16 | 3.67 | 3.7 |
+| 14 | 17 | 2.20 | 9.3 |
+| 15 | 18 | 1.15 | 15.1 |
+
+At trim_curv 12 and code 16 the simulated box is 2.28 ppm/C with a chord slope of 4.335 µV/K from 27 to 85 C, which is the target slope in tcl/design.tcl. One trim_curv step moves the zero-TC code by about one slope code, so the range keeps that step either way as DR2 asks. The box varies between 1.2 and 4.7 ppm/C over all trim_curv codes, so the choice is not sharp.
+
+## VBE1 DAC margins
+
+The DAC follows D = 2^((code - 16)/8). Its largest step in the block bench is 2.2856 mV against 2.3 mV, with fitted widths for bits 0 to 2. Mismatch and corner spread will take some steps past 2.3 mV. Unit-ratio segments for those bits would hold the law better. The range is -36.5 mV at code 0 and +34.2 mV at code 31. A step of at most 2.3 mV cannot reach +36 mV in 15 steps, so the plan's symmetric range of ±36 mV about code 16 cannot be met together with its step limit. The lower end, which covers the mismatch spread, reaches 36 mV.
