@@ -32,7 +32,7 @@ let idd_ua = -supply_avg*1e6
 
 * every npn13G2 is a diode, so its vce is the anode above the emitter
 let last = length(time) - 1
-let vce = vector(11)
+let vce = vector(12)
 let vce[0] = v(xdut.xcore.xptat.e1)[last]
 let vce[1] = v(xdut.xcore.xptat.e8)[last]
 let vce[2] = v(xdut.xcore.xiptat.ed)[last]
@@ -40,6 +40,7 @@ let vce[3] = v(xdut.xcore.vbe)[last]
 let vce[4] = v(xdut.xcore.xstage1.a)[last] - v(xdut.k1)[last]
 let vce[5] = v(xdut.xcore.xstage1.a)[last] - v(xdut.xcore.out1)[last]
 let vce[6] = v(xdut.xcore.xstage2.a)[last] - v(xdut.k2)[last]
+let vce[11] = v(xdut.xcore.xstage2.a)[last] - v(xdut.xcore.out2)[last]
 let vce[7] = v(xdut.xcore.xstage3.a)[last] - v(xdut.k3)[last]
 let vce[8] = v(xdut.xcore.xstage4.a)[last] - v(xdut.k4)[last]
 let vce[9] = v(xdut.xcore.xstage4.a)[last] - v(vref)[last]
