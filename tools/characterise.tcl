@@ -44,36 +44,32 @@ proc shifted {curve ratio} {
     }
 }
 
-set dac [dict get $pangap::design dac]
-puts [format "%4s %5s %8s %10s %9s %9s" curv code tc_ppm slope_uv_k vref_v tc16_ppm]
-set best {}
-for {set curv 0} {$curv < 16} {incr curv} {
-    set curve [sweep curv$curv $curv 16]
+# the slope code with the smallest box: {code tc slope v27}
+proc best {curve} {
     set choice {}
     for {set code 0} {$code < 32} {incr code} {
-        lassign [box [shifted $curve [lindex $dac $code]]] tc slope v27
+        lassign [box [shifted $curve [lindex [dict get $::pangap::design dac] $code]]] tc slope v27
         if {$choice eq "" || $tc < [lindex $choice 1]} {
             set choice [list $code $tc $slope $v27]
         }
     }
-    lassign $choice code tc slope v27
-    puts [format "%4d %5d %8.2f %10.2f %9.5f %9.2f" $curv $code $tc [expr {$slope*1e6}] $v27 [lindex [box $curve] 0]]
-    if {$best eq "" || $tc < [lindex $best 2]} {
-        set best [list $curv $code $tc $slope]
+    return $choice
+}
+
+puts [format "%4s %5s %8s %10s %9s %9s" curv code tc_ppm slope_uv_k vref_v tc16_ppm]
+set lowest {}
+for {set curv 0} {$curv < 16} {incr curv} {
+    set curves($curv) [sweep curv$curv $curv 16]
+    lassign [best $curves($curv)] code tc slope v27
+    puts [format "%4d %5d %8.2f %10.2f %9.5f %9.2f" $curv $code $tc [expr {$slope*1e6}] $v27 [lindex [box $curves($curv)] 0]]
+    if {$lowest eq "" || $tc < [lindex $lowest 2]} {
+        set lowest [list $curv $code $tc]
     }
 }
 
 # the prediction checked by simulation at the design curv
 set curv [dict get $pangap::design curv]
-set curve [sweep curv$curv $curv 16]
-set choice {}
-for {set code 0} {$code < 32} {incr code} {
-    lassign [box [shifted $curve [lindex $dac $code]]] tc
-    if {$choice eq "" || $tc < [lindex $choice 1]} {
-        set choice [list $code $tc]
-    }
-}
-set code [lindex $choice 0]
+set code [lindex [best $curves($curv)] 0]
 lassign [box [sweep check $curv $code]] tc slope v27
-puts "lowest box over curv: curv [lindex $best 0], code [lindex $best 1], [format %.2f [lindex $best 2]] ppm/C"
+puts "lowest box over curv: curv [lindex $lowest 0], code [lindex $lowest 1], [format %.2f [lindex $lowest 2]] ppm/C"
 puts "design curv $curv: predicted code $code, simulated [format %.2f $tc] ppm/C, chord slope [format %.3e $slope] V/K, vref [format %.5f $v27] V"
