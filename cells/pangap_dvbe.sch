@@ -4,20 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by pangap_dvbe.py beside this file; edit the script, not the schematic} -420 -520 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=vbpc}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbnc}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=in}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=out}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=k}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=sense}
-T {vbn, vbnc: unused here, the
-sink mirror and its cascode
-bias are local} -420 30 0 0 0.2 0.2 {}
 T {anode source, 9 Iu into A} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MA1 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -216,8 +210,7 @@ T {75 kohm: Iu x RB sets the
 sink VDS, a ratio to the
 rhigh ptat core} 1940 410 0 0 0.2 0.2 {}
 T {the cascode gate is made
-here and not taken from
-vbnc, so that the sink keeps
+here, so that the sink keeps
 its cascode in saturation
 with stage 1 at ff 85 C} 1940 700 0 0 0.2 0.2 {}
 T {sink-only buffer, tail 4 Iu} 2800 -160 0 0 0.3 0.3 {}

@@ -15,8 +15,6 @@ L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 L 4 -120 -50 -100 -50 {}
 L 4 -120 -30 -100 -30 {}
-L 4 -120 -10 -100 -10 {}
-L 4 -120 10 -100 10 {}
 L 4 -120 40 -100 40 {}
 L 4 -120 60 -100 60 {}
 L 4 100 -20 120 -20 {}
@@ -25,8 +23,6 @@ B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=vbp dir=in}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=vbpc dir=in}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vbn dir=in}
-B 5 -122.5 7.5 -117.5 12.5 {name=vbnc dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=in dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=out dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=k dir=out}
@@ -37,8 +33,6 @@ T {vdd} 5 -78 0 0 0.15 0.15 {}
 T {vss} 5 65 0 0 0.15 0.15 {}
 T {vbp} -95 -56 0 0 0.15 0.15 {}
 T {vbpc} -95 -36 0 0 0.15 0.15 {}
-T {vbn} -95 -16 0 0 0.15 0.15 {}
-T {vbnc} -95 4 0 0 0.15 0.15 {}
 T {in} -95 34 0 0 0.15 0.15 {}
 T {sense} -95 54 0 0 0.15 0.15 {}
 T {out} 95 -26 0 1 0.15 0.15 {}

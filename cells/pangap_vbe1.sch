@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by pangap_vbe1.py beside this file; edit the script, not the schematic} -420 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -960 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -920 0 0 {name=p3 lab=vbp}

@@ -13,10 +13,10 @@ xvbe1 vdd vss vbp vbpc vbq vbqc
 + trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe pangap_vbe1
 
 * summing stack
-xstage1 vdd vss vbps vbpc vbn vbnc vbe out1 k1 sense1 pangap_dvbe
-xstage2 vdd vss vbps vbpc vbn vbnc out1 out2 k2 sense2 pangap_dvbe
-xstage3 vdd vss vbps vbpc vbn vbnc out2 out3 k3 sense3 pangap_dvbe
-xstage4 vdd vss vbps vbpc vbn vbnc out3 vref k4 sense4 pangap_dvbe
+xstage1 vdd vss vbps vbpc vbe out1 k1 sense1 pangap_dvbe
+xstage2 vdd vss vbps vbpc out1 out2 k2 sense2 pangap_dvbe
+xstage3 vdd vss vbps vbpc out2 out3 k3 sense3 pangap_dvbe
+xstage4 vdd vss vbps vbpc out3 vref k4 sense4 pangap_dvbe
 
 * wire loads, estimated for about 300 um of metal2 on a bias line and 100 um between stages
 cwire_vbp vbp vss 20f
