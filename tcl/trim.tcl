@@ -28,6 +28,14 @@ proc pangap::trim::number {name value} {
     if {![string is double -strict $text]} {
         throw {PANGAP TRIM} "$name is not a number: \"$value\""
     }
+    if {[regexp -nocase {^[-+]?(nan|inf|infinity)$} $text]} {
+        throw {PANGAP TRIM} "$name is not finite: \"$value\""
+    }
+
+    # tcl also reads 0x1, 0b1 and 0o1 as numbers, which no tester writes
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        throw {PANGAP TRIM} "$name is not a decimal number: \"$value\""
+    }
     if {[catch {expr {double($text)}} number] || abs($number) == Inf} {
         throw {PANGAP TRIM} "$name is not finite: \"$value\""
     }

@@ -187,6 +187,12 @@ foreach {number value message} {
     6 -Inf {is not finite: "-Inf"}
     7 1e400 {is not finite: "1e400"}
     8 {1.04 1.05} {is not a number: "1.04 1.05"}
+    9 0x1 {is not a decimal number: "0x1"}
+    10 0X1 {is not a decimal number: "0X1"}
+    11 0b1 {is not a decimal number: "0b1"}
+    12 0o1 {is not a decimal number: "0o1"}
+    13 -0x1 {is not a decimal number: "-0x1"}
+    14 1.04e {is not a number: "1.04e"}
 } {
     test garbled-v27-$number "v27 garbled: $message" \
         -body [list pangap::trim_code $value 1.04 10 [known::design]] \
@@ -313,6 +319,12 @@ test file-7 {second v27} -body {from_file duplicate.readings} -returnCodes error
     -result {*/cases/duplicate.readings line 2: second v27 reading}
 test file-8 {unknown name} -body {from_file unknown.readings} -returnCodes error -match glob \
     -result {*/cases/unknown.readings line 2: unknown reading "v58"}
+test file-10 {hexadecimal value} -body {from_file hex.readings} -returnCodes error -match glob \
+    -result {*/cases/hex.readings line 2: v85 is not a decimal number: "0x1"}
+test file-11 {decimal forms} -body {
+    list [pangap::trim::number r 1.043] [pangap::trim::number r +1.043] [pangap::trim::number r 1043e-3] \
+        [pangap::trim::number r .5] [pangap::trim::number r 1.] [pangap::trim::number r 01.043]
+} -result {1.043 1.043 1.043 0.5 1.0 1.043}
 test file-9 {unit after the value} -body {from_file extra_field.readings} -returnCodes error -match glob \
     -result {*/cases/extra_field.readings line 1: needs a name and one value, got "v27 1.040000 V"}
 
