@@ -4,8 +4,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/pangap.toml
 BENCH ?= op
 CORNER ?= tt_27c_3v3
+JOBS ?= 4
 
-.PHONY: all setup netlists sim test signoff characterise resistors clean
+.PHONY: all setup netlists sim test signoff characterise resistors mismatch-trim mismatch-startup clean
 
 all: netlists
 
@@ -39,6 +40,14 @@ characterise: netlists
 
 resistors: netlists
 	tclsh tools/resistors.tcl
+
+# long mismatch runs, recorded in the design notes
+mismatch-trim: netlists
+	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --samples 200 -j $(JOBS) --out build/mismatch/trim
+
+mismatch-startup: netlists
+	signoff sim records/startup_mismatch.toml startup --corner ss_m40c_3v0 --samples 30 -j $(JOBS) \
+	  --out build/mismatch/startup
 
 clean:
 	rm -rf build
