@@ -1,14 +1,17 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/pangap_dvbe.gds
 CELLS := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/pangap.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= op
 CORNER ?= tt_27c_3v3
 JOBS ?= 4
 
-.PHONY: all setup netlists sim test signoff characterise resistors mismatch-trim mismatch-startup clean
+.PHONY: all setup netlists layout plot-layout sim test signoff characterise resistors mismatch-trim mismatch-startup clean
 
-all: netlists
+all: netlists layout
 
 # debian packages the project uses; the eda tools and the kit come with the machine
 setup:
@@ -26,14 +29,35 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-sim: netlists
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pangap_dvbe.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pangap_dvbe.tcl >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+plot-layout: doc/plots/pangap_dvbe_layout.png
+
+doc/plots/pangap_dvbe_layout.png: $(LAYOUT) layout/plot.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@
+
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration in signoff/, each with its own log; the last line of each is its verdict
+signoff: netlists layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  signoff run $$config >build/signoff-$$name.log 2>&1 || status=1; \
+	  cat build/signoff-$$name.log; \
+	done; exit $$status
 
 characterise: netlists
 	tclsh tools/characterise.tcl

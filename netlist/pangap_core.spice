@@ -18,7 +18,8 @@ xstage2 vdd vss vbps vbpc out1 out2 k2 sense2 pangap_dvbe
 xstage3 vdd vss vbps vbpc out2 out3 k3 sense3 pangap_dvbe
 xstage4 vdd vss vbps vbpc out3 vref k4 sense4 pangap_dvbe
 
-* wire loads, estimated for about 300 um of metal2 on a bias line and 100 um between stages
+* wire loads of the undrawn bias lines, estimated for about 300 um of metal2; the nets
+* between stages are wired inside the drawn stages, whose extraction carries them
 cwire_vbp vbp vss 20f
 cwire_vbps vbps vss 40f
 cwire_vbpc vbpc vss 50f
@@ -27,8 +28,4 @@ cwire_vbnc vbnc vss 50f
 cwire_vbq vbq vss 30f
 cwire_vbqc vbqc vss 30f
 cwire_vbe vbe vss 15f
-cwire_out1 out1 vss 15f
-cwire_out2 out2 vss 15f
-cwire_out3 out3 vss 15f
-cwire_vref vref vss 15f
 .ends

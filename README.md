@@ -70,6 +70,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
+The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
+
 ## Layout of the tree
 
 | folder | holds |
