@@ -5,11 +5,12 @@ CELLS := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/pangap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := records/pangap_crossings.toml
 BENCH ?= op
 CORNER ?= tt_27c_3v3
 JOBS ?= 4
 
-.PHONY: all setup netlists layout plot-layout sim test signoff characterise resistors mismatch-trim mismatch-startup clean
+.PHONY: all setup netlists layout plot-layout sim test signoff characterise resistors crossings mismatch-trim mismatch-startup clean
 
 all: netlists layout
 
@@ -65,12 +66,18 @@ characterise: netlists
 resistors: netlists
 	tclsh tools/resistors.tcl
 
+# corner crossings, outside ci; the log and the row table stay in build/ whatever the verdict
+crossings: netlists layout
+	signoff run $(CROSSINGS) -j $(JOBS) -v --out build/crossings >build/crossings.log 2>&1; \
+	  status=$$?; cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; \
+	  tail -n 1 build/crossings.log; exit $$status
+
 # long mismatch runs, recorded in the design notes
 mismatch-trim: netlists
 	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --samples 200 -j $(JOBS) --out build/mismatch/trim
 
 mismatch-startup: netlists
-	signoff sim records/startup_mismatch.toml startup --corner ss_m40c_3v0 --samples 30 -j $(JOBS) \
+	signoff sim records/pangap_startup_mismatch.toml startup --corner ss_m40c_3v0 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup
 
 clean:

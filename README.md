@@ -68,7 +68,7 @@ make test       # tests of the product Tcl
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
+While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE with the parts of its excess over NF(T)·VT·ln 64 (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml): slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, and ss at 85 C and 3.0 V, where the noise has the least margin. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
 The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
 
@@ -82,5 +82,6 @@ The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl i
 | tcl/ | the trim procedure, the design constants, the noise-share measurement and the bench helpers |
 | tools/ | the characterisation and resistor runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| records/ | the configurations of the corner crossings and the long mismatch runs, run outside CI |
 | tests/ | tests of the product Tcl, their cases and the planted faults |
 | doc/ | design review table and design notes |

@@ -41,6 +41,27 @@ The third attempt returned the VBE1 gate filters to vss. With them to vdd the fi
 
 A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 91 to 93 degrees at about 1 MHz (stability bench, tt). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe are therefore unused. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
 
+## Summing stage: excess over the ideal ΔVBE
+
+Each stage adds about 1.4 % more than NF(T)·VT·ln 64, which puts the sum of the four stages at 444.1 mV against 438.0 mV at 27 C (op bench, tt). The stage bench (benches/stage.sp) runs stage 1 on the real bias cells and VBE1, loaded by a second stage. Its first version ran on the schematic stage, where every Q8 can be probed by name, and split VOUT - VIN into the buffer offset (K - IN), the drops on Q1's and Q8's emitter and base resistances (terminal VBE less the model's internal VBE), the 8:1 split (emitter currents), the base currents (collector against emitter current ratio) and the rest of the intrinsic ΔVBE. The split was 8 to within 0.01 % at every sign-off corner and at -40 and 85 C, and the four stages of the whole circuit agreed with each other within 5 µV (an operating point of the op bench's circuit at tt), so the excess is no ratio error and no size was changed. The extraction of the drawn stage renumbers the eight Q8, so the bench now prints only the figures that need no Q8 by name (ΔVBE, excess, buffer offset, Q1 current and heating).
+
+The shares below take one model effect out at a time from the dvbe devices alone (kit card copied with re, rbx and rbi near zero, ver or ikf made very large, or selft = 0) at tt_27c_3v3 and 3.3 V. These runs are diagnostics outside the sign-off configuration. The remainder is the interaction of the effects, mostly of the emitter resistance with the self-heating.
+
+| cause | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| Q1 emitter resistance (28.5 Ω at 8·Iu) | 0.66 mV | 0.89 mV | 1.14 mV |
+| base resistances | 0.00 mV | 0.00 mV | 0.01 mV |
+| base-charge modulation by VBE (ver = 5.3 V) | 0.31 mV | 0.52 mV | 0.75 mV |
+| high injection in Q1 (ikf = 2.25 mA for Nx = 1) | 0.16 mV | 0.32 mV | 0.53 mV |
+| self-heating of Q1 (0.20, 0.27 and 0.35 K) | -0.21 mV | -0.29 mV | -0.37 mV |
+| buffer offset, systematic | 0.01 mV | 0.01 mV | 0.02 mV |
+| base currents | 0.00 mV | 0.01 mV | 0.01 mV |
+| 8:1 split | 0.00 mV | 0.00 mV | 0.00 mV |
+| interaction | 0.03 mV | 0.05 mV | 0.07 mV |
+| excess of the stage (excess_mv) | 0.96 mV | 1.51 mV | 2.16 mV |
+
+With all five model effects taken out, the stage gives 109.53 mV against the ideal 109.50 mV at 27 C. Every share is physics of the npn13G2 at Q1's current density. The base-charge term comes from the card's reverse Early voltage, because the Q1 junction sits 110 mV higher than each Q8 junction. Self-heating lowers VBE(Q1) and so takes away from the excess. The excess grows faster than T (0.55 mV from -40 to 27 C, 0.65 mV from 27 to 85 C), which bends VREF by about 0.4 mV over the range for the four stages. trim_curv and the slope trim take it up, and the model carries it because its stage parameters come from simulated ΔVBE at three temperatures. By the card's scaling of re and ikf with Nx, Q1 and each Q8 at Nx = 2 would halve the resistance and high-injection shares at the cost of area. This was not simulated or done, because the layout is drawn from the present schematic.
+
 ## Trim curvature and the centre code
 
 `make characterise` sweeps each trim_curv code at tt from -40 to 85 C at slope code 16 and predicts the other slope codes by adding NF(T) VT(T) ln D from the DAC table. The first run, at trim_curv 10, put the zero-TC point at code 12 with 27.7 ppm/C at code 16, and the lowest box over all trim_curv codes at trim_curv 12, code 14 (1.1 ppm/C). The design trim_curv was set to 12, and code 16 was centred there by scaling the VBE1 mirror output MN2 (and MN2B with it) by D(14)/D(16) = 0.841, from 41.52 µm to 34.92 µm. After the later changes to the bias cells the run gives the table below, with the design value at code 16.
@@ -62,3 +83,23 @@ At trim_curv 12 and code 16 the simulated box is 2.28 ppm/C with a chord slope o
 ## VBE1 DAC margins
 
 The DAC follows D = 2^((code - 16)/8). Its largest step in the block bench is 2.2856 mV against 2.3 mV, with fitted widths for bits 0 to 2. Mismatch and corner spread will take some steps past 2.3 mV. Unit-ratio segments for those bits would hold the law better. The range is -36.5 mV at code 0 and +34.2 mV at code 31. A step of at most 2.3 mV cannot reach +36 mV in 15 steps, so the plan's symmetric range of ±36 mV about code 16 cannot be met together with its step limit. The lower end, which covers the mismatch spread, reaches 36 mV.
+
+## Corner crossings
+
+`make crossings` runs every bench once at five crossings of the sign-off corners (records/pangap_crossings.toml, schematic). Each row runs at the crossing's own temperature and supply, settling after the 10 µs ramp only, and the collector-emitter row at the crossing's supply. The 1 ms ramp, the mismatch run, and the rows specified at tt alone are left out.
+
+| row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs |
+|---|---|---|---|---|---|---|
+| noise at 100 kHz (nV/rtHz) | at most 60 | 46.9 | 44.3 | 39.1 | 52.6 | 53.6 |
+| integrated noise (µVrms) | at most 40 | 18.0 | 19.3 | 15.8 | 21.4 | 22.0 |
+| box after trim (ppm/C) | at most 30 | 7.3 | 3.1 | 5.0 | 0.7 | 6.7 |
+| PSRR at DC (dB) | at least 55 | 68.9 | 63.2 | 65.4 | 65.9 | 64.5 |
+| settling after a 10 µs ramp (µs) | at most 20 | 30.4 | 17.2 | 18.1 | 32.6 | 28.1 |
+| VREF (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.046 |
+| highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 |
+| least phase margin (deg) | at least 45 | 95.8 | 90.6 | 87.0 | 92.6 | 91.4 |
+| ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 |
+| ptat core VDS margin (mV) | at least 100 | 113.7 | 110.9 | 153.9 | 175.9 | 214.3 |
+| stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.701 | 0.511 | 0.511 |
+
+Settling is missed at the three crossings with wcs passives and met at the two with bcs. This is the miss already listed for the sign-off corners, where the VBE1 gate filters relax after the bias lines settle, and the wcs rppd and MIM corners lengthen those filters. It is listed in signoff/pending. The noise at ss, 85 C and 3.0 V is the highest of any corner run so far. It meets the limit but lies 3.6 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.6 nV/rtHz above it. The supply current reaches 467 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest, 7.3 µA. No row judges it there, because the specification bounds the current at tt alone. The 8:1 split of the stage stays within 0.01 % of 8 at every crossing, and the stage excess lies between 0.92 and 2.17 mV. The trim procedure returns code 15 or 16 with no flag.
