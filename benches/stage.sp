@@ -9,10 +9,10 @@ rsupply supply vdd 10
 vstage stage_supply 0 {vdd}
 rstage stage_supply vdd_stage 10
 
-xptat vdd 0 vbp vbpc vbn vbnc vbps vbp pangap_ptat
+xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pangap_ptat
 xiptat vdd 0 vbp vbq vbqc vbq pangap_iptat
 xvbe1 vdd 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe pangap_vbe1
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1
 xstage vdd_stage 0 vbps vbpc vbe out k k pangap_dvbe
 xload vdd_stage 0 vbps vbpc out load_out load_k load_k pangap_dvbe
 
@@ -31,6 +31,8 @@ rtc0 trim_curv_0 0 1k
 cwire_vbp vbp 0 20f
 cwire_vbps vbps 0 40f
 cwire_vbpc vbpc 0 50f
+cwire_vbr vbr 0 20f
+cwire_preset_n preset_n 0 20f
 cwire_vbe vbe 0 15f
 
 .control

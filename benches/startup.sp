@@ -20,6 +20,11 @@ rramp ramp 0 1meg
 save v(vref) v(vdd) v(ramp)
 + @n.xdut.xcore.xptat.xs3.nsg13_hv_nmos[ids] @n.xdut.xcore.xptat.xs4.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xptat.xm4.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xptat.xsr.nsg13_hv_pmos[ids] @n.xdut.xcore.xptat.xs5.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xvbe1.xsp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xvbe1.xsp2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xvbe1.xsp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xvbe1.xsh.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xvbe1.xshn.nsg13_hv_pmos[ids] @n.xdut.xcore.xvbe1.xmb.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xvbe1.xmt.nsg13_hv_nmos[ids] @q.xdut.xcore.xvbe1.xq1.qnpn13g2[ie]
 run
 
 let last = length(time) - 1
@@ -51,9 +56,42 @@ if leak4 > leak3
   let startup_pct = 100*leak4/branch
 end
 
+* preset switches and timer against the vbe1 diode current, after settling
+let diode = abs(@q.xdut.xcore.xvbe1.xq1.qnpn13g2[ie][last])
+let preset_sr_na = abs(@n.xdut.xcore.xptat.xsr.nsg13_hv_pmos[ids][last])*1e9
+let preset_s5_na = abs(@n.xdut.xcore.xptat.xs5.nsg13_hv_pmos[ids][last])*1e9
+let preset_sp1_na = abs(@n.xdut.xcore.xvbe1.xsp1.nsg13_hv_pmos[ids][last])*1e9
+let preset_sp2_na = abs(@n.xdut.xcore.xvbe1.xsp2.nsg13_hv_pmos[ids][last])*1e9
+let preset_sp3_na = abs(@n.xdut.xcore.xvbe1.xsp3.nsg13_hv_pmos[ids][last])*1e9
+let preset_sh_na = abs(@n.xdut.xcore.xvbe1.xsh.nsg13_hv_pmos[ids][last])*1e9
+let preset_shn_na = abs(@n.xdut.xcore.xvbe1.xshn.nsg13_hv_pmos[ids][last])*1e9
+let preset_mb_na = abs(@n.xdut.xcore.xvbe1.xmb.nsg13_hv_pmos[ids][last])*1e9
+let preset_timer_na = abs(@n.xdut.xcore.xvbe1.xmt.nsg13_hv_nmos[ids][last])*1e9
+let preset = vector(9)
+let preset[0] = preset_sr_na
+let preset[1] = preset_s5_na
+let preset[2] = preset_sp1_na
+let preset[3] = preset_sp2_na
+let preset[4] = preset_sp3_na
+let preset[5] = preset_sh_na
+let preset[6] = preset_shn_na
+let preset[7] = preset_mb_na
+let preset[8] = preset_timer_na
+let preset_pct = 100*vecmax(preset)*1e-9/diode
+
 wrdata startup_wave.txt v(vref) v(vdd)
 echo "vref_final_v = $&vref_final_v"
 echo "settle_us = $&settle_us"
 echo "startup_pct = $&startup_pct"
+echo "preset_pct = $&preset_pct"
+echo "preset_sr_na = $&preset_sr_na"
+echo "preset_s5_na = $&preset_s5_na"
+echo "preset_sp1_na = $&preset_sp1_na"
+echo "preset_sp2_na = $&preset_sp2_na"
+echo "preset_sp3_na = $&preset_sp3_na"
+echo "preset_sh_na = $&preset_sh_na"
+echo "preset_shn_na = $&preset_shn_na"
+echo "preset_mb_na = $&preset_mb_na"
+echo "preset_timer_na = $&preset_timer_na"
 .endc
 .end

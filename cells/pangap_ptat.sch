@@ -15,6 +15,8 @@ C {opin.sym} -300 -420 0 0 {name=p5 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -300 -340 0 0 {name=p8 lab=vbps}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=sense}
+C {ipin.sym} -400 -380 0 0 {name=p9 lab=preset_n}
+C {opin.sym} -300 -300 0 0 {name=p10 lab=vbr}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -209,3 +211,43 @@ C {sg13g2_pr/cap_cmim.sym} 2620 200 0 0 {name=CF model=cap_cmim w=57.7u l=57.7u 
 C {lab_pin.sym} 2620 170 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2620 230 0 1 {name=l122 lab=vbps}
 T {5 pf to vdd, so the stage gates follow the supply} 2660 180 0 0 0.2 0.2 {}
+
+T {preset line} 0 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MR l=6u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l124 lab=vbr}
+C {lab_pin.sym} 20 430 0 1 {name=l125 lab=replica_mid}
+C {lab_pin.sym} 20 400 0 1 {name=l126 lab=vdd}
+T {four units of m4 copy vbp onto vbr while preset_n is low} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MRc l=3u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l127 lab=replica_mid}
+C {lab_pin.sym} -20 520 0 0 {name=l128 lab=vbpc}
+C {lab_pin.sym} 20 550 0 1 {name=l129 lab=vbr}
+C {lab_pin.sym} 20 520 0 1 {name=l130 lab=vdd}
+T {unit cascodes, as m4c} 60 500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=SR l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l131 lab=vbr}
+C {lab_pin.sym} 580 400 0 0 {name=l132 lab=preset_n}
+C {lab_pin.sym} 620 430 0 1 {name=l133 lab=replica_drain}
+C {lab_pin.sym} 620 400 0 1 {name=l134 lab=vdd}
+T {cuts the replica current after the preset} 660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MRNc l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 1 {name=l135 lab=replica_drain}
+C {lab_pin.sym} 580 520 0 0 {name=l136 lab=vbnc}
+C {lab_pin.sym} 620 550 0 1 {name=l137 lab=replica_low}
+C {lab_pin.sym} 620 520 0 1 {name=l138 lab=vss}
+T {nmos unit cascodes} 660 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MRN l=7u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 610 0 1 {name=l139 lab=replica_low}
+C {lab_pin.sym} 580 640 0 0 {name=l140 lab=vbn}
+C {lab_pin.sym} 620 670 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 620 640 0 1 {name=l142 lab=vss}
+T {four nmos units sink 4 iu} 660 620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=S5 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l143 lab=vbps}
+C {lab_pin.sym} 1180 400 0 0 {name=l144 lab=preset_n}
+C {lab_pin.sym} 1220 430 0 1 {name=l145 lab=vbr}
+C {lab_pin.sym} 1220 400 0 1 {name=l146 lab=vdd}
+T {presets vbps, which holds the stage gates off until cf charges} 1260 380 0 0 0.2 0.2 {}

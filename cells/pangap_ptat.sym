@@ -33,3 +33,9 @@ T {vbn} 60 -5 0 0 0.2 0.2 {}
 T {vbnc} 55 25 0 0 0.2 0.2 {}
 L 7 100 60 120 60 {}
 T {vbps} 55 55 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=preset_n dir=in}
+L 7 -120 30 -100 30 {}
+T {preset_n} -95 25 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=vbr dir=out}
+L 7 -120 -30 -100 -30 {}
+T {vbr} -95 -35 0 0 0.2 0.2 {}

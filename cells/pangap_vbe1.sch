@@ -20,6 +20,8 @@ C {ipin.sym} -400 -520 0 0 {name=p13 lab=trim_curv_2}
 C {ipin.sym} -400 -480 0 0 {name=p14 lab=trim_curv_1}
 C {ipin.sym} -400 -440 0 0 {name=p15 lab=trim_curv_0}
 C {opin.sym} -400 -400 0 0 {name=p16 lab=vbe}
+C {ipin.sym} -400 -360 0 0 {name=p17 lab=vbr}
+C {opin.sym} -400 -320 0 0 {name=p18 lab=preset_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MI0P w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=trim_curv_0}
@@ -81,24 +83,24 @@ C {lab_pin.sym} 0 -770 0 1 {name=l42 sig_type=std_logic lab=vbp_f}
 T {790k with 5 pF: 40 kHz pole on the ptat gates} 40 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 420 -800 0 0 {name=CF1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 1 {name=l43 sig_type=std_logic lab=vbp_f}
-C {lab_pin.sym} 420 -770 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {5 pF to vss: the gate starts low, so i1 comes in from above at power-up} 460 -755 0 0 0.16 0.16 {}
+C {lab_pin.sym} 420 -770 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {5 pF to vdd, the source of the gates it filters; preset from vbr} 460 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 840 -800 0 0 {name=RF2 w=0.5e-6 l=1540e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -830 0 1 {name=l45 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 840 -770 0 1 {name=l46 sig_type=std_logic lab=vbq_f}
 T {same pole on the iptat gates} 880 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 -800 0 0 {name=CF2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -830 0 1 {name=l47 sig_type=std_logic lab=vbq_f}
-C {lab_pin.sym} 1260 -770 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {5 pF to vss, as CF1} 1300 -755 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1260 -770 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {5 pF to vdd, as CF1; preset from vbq} 1300 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 1680 -800 0 0 {name=RF3 w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -830 0 1 {name=l49 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 1680 -770 0 1 {name=l50 sig_type=std_logic lab=p2g}
 T {200k plus the 0.4M diode into 5 pF: 30 kHz} 1720 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -800 0 0 {name=CF3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -830 0 1 {name=l51 sig_type=std_logic lab=p2g}
-C {lab_pin.sym} 2100 -770 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {5 pF to vss, kept small, the mirror current slews it} 2140 -755 0 0 0.16 0.16 {}
+C {lab_pin.sym} 2100 -770 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {5 pF to vdd, as CF1; preset from p2d} 2140 -755 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP17 w=34u l=20u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l54 sig_type=std_logic lab=vbp_f}
@@ -362,5 +364,102 @@ C {lab_pin.sym} 420 830 0 1 {name=l230 sig_type=std_logic lab=vss}
 T {20 pF: pole with VT/I1 holds the code 0 noise} 460 845 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 840 800 0 0 {name=CV2 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 770 0 1 {name=l231 sig_type=std_logic lab=vbe}
-C {lab_pin.sym} 840 830 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {6 pF to vdd precharges vbe on the supply ramp} 880 845 0 0 0.16 0.16 {}
+C {lab_pin.sym} 840 830 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {6 pF more to vss: against vdd it would set the 10 kHz supply rejection} 880 845 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=SP1 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l233 sig_type=std_logic lab=vbp_f}
+C {lab_pin.sym} -20 1000 0 0 {name=l234 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 20 1030 0 1 {name=l235 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 20 1000 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {preset: vbp_f follows vbr while preset_n is low} 40 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=SP2 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 970 0 1 {name=l237 sig_type=std_logic lab=vbq_f}
+C {lab_pin.sym} 400 1000 0 0 {name=l238 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 440 1030 0 1 {name=l239 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 440 1000 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {preset: vbq_f follows vbq} 460 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=SP3 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l241 sig_type=std_logic lab=p2g}
+C {lab_pin.sym} 820 1000 0 0 {name=l242 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 860 1030 0 1 {name=l243 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 860 1000 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {preset: p2g follows p2d} 880 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1000 0 0 {name=MH w=4.2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1000 0 0 {name=l246 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 1280 1030 0 1 {name=l247 sig_type=std_logic lab=p2d_diode}
+C {lab_pin.sym} 1280 1000 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {seven times the p2d diode, short l for speed} 1300 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=SH w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 1 {name=l249 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 1660 1000 0 0 {name=l250 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 1700 1030 0 1 {name=l251 sig_type=std_logic lab=p2d_diode}
+C {lab_pin.sym} 1700 1000 0 1 {name=l252 sig_type=std_logic lab=vdd}
+T {on during the preset only} 1720 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=MHN w=30.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l253 sig_type=std_logic lab=p2d_sink}
+C {lab_pin.sym} 2080 1000 0 0 {name=l254 sig_type=std_logic lab=mix}
+C {lab_pin.sym} 2120 1030 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1000 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {seven times mn2: p2d slews 8x faster during the preset} 2140 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 1000 0 0 {name=SHN w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 970 0 1 {name=l257 sig_type=std_logic lab=p2d_sink}
+C {lab_pin.sym} 2500 1000 0 0 {name=l258 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 2540 1030 0 1 {name=l259 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 2540 1000 0 1 {name=l260 sig_type=std_logic lab=vdd}
+T {on during the preset only} 2560 1045 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=SU w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l261 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l262 sig_type=std_logic lab=timer_p}
+C {lab_pin.sym} 20 1230 0 1 {name=l263 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 20 1200 0 1 {name=l264 sig_type=std_logic lab=vdd}
+T {weak: holds vbr at vdd once released, so mb and the replica stay off} 40 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MB w=60u l=3u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1170 0 1 {name=l265 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1200 0 0 {name=l266 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 440 1230 0 1 {name=l267 sig_type=std_logic lab=vbe}
+C {lab_pin.sym} 440 1200 0 1 {name=l268 sig_type=std_logic lab=vdd}
+T {about 4 iu from vbr charges the 26 pF on vbe during the preset} 460 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=MT w=3u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1170 0 1 {name=l269 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 820 1200 0 0 {name=l270 sig_type=std_logic lab=mix}
+C {lab_pin.sym} 860 1230 0 1 {name=l271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1200 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {preset timer: a small copy of the mix current discharges ct once the bias chain runs} 880 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=CT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=l273 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1260 1230 0 1 {name=l274 sig_type=std_logic lab=vdd}
+T {to vdd: the supply ramp lifts timer, which holds the preset until mt discharges it} 1300 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MI5P w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 1200 0 0 {name=l276 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1700 1230 0 1 {name=l277 sig_type=std_logic lab=timer_n}
+C {lab_pin.sym} 1700 1200 0 1 {name=l278 sig_type=std_logic lab=vdd}
+T {static inverter, no idle current once released} 1720 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MI5N w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=l279 sig_type=std_logic lab=timer_n}
+C {lab_pin.sym} 2080 1200 0 0 {name=l280 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2120 1230 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1200 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 1200 0 0 {name=MI6P w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1170 0 1 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 1200 0 0 {name=l284 sig_type=std_logic lab=timer_n}
+C {lab_pin.sym} 2540 1230 0 1 {name=l285 sig_type=std_logic lab=timer_p}
+C {lab_pin.sym} 2540 1200 0 1 {name=l286 sig_type=std_logic lab=vdd}
+T {static inverter, no idle current once released} 2560 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1200 0 0 {name=MI6N w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1170 0 1 {name=l287 sig_type=std_logic lab=timer_p}
+C {lab_pin.sym} 2920 1200 0 0 {name=l288 sig_type=std_logic lab=timer_n}
+C {lab_pin.sym} 2960 1230 0 1 {name=l289 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 1200 0 1 {name=l290 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1200 0 0 {name=MI7P w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1170 0 1 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 1200 0 0 {name=l292 sig_type=std_logic lab=timer_p}
+C {lab_pin.sym} 3380 1230 0 1 {name=l293 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 3380 1200 0 1 {name=l294 sig_type=std_logic lab=vdd}
+T {static inverter, no idle current once released} 3400 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 1200 0 0 {name=MI7N w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 1170 0 1 {name=l295 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 3760 1200 0 0 {name=l296 sig_type=std_logic lab=timer_p}
+C {lab_pin.sym} 3800 1230 0 1 {name=l297 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 1200 0 1 {name=l298 sig_type=std_logic lab=vss}

@@ -56,5 +56,11 @@ B 5 -142.5 -22.5 -137.5 -17.5 {name=trim_curv_0 dir=in}
 L 7 120 0 140 0 {}
 T {vbe} 115 -10 0 1 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=vbe dir=out}
+L 7 -140 20 -120 20 {}
+T {vbr} -115 13 0 0 0.15 0.15 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=vbr dir=in}
+L 7 120 20 140 20 {}
+T {preset_n} 115 10 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=preset_n dir=out}
 T {@symname} -60 -30 0 0 0.25 0.25 {}
 T {@name} -60 -10 0 0 0.25 0.25 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
+The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. A reading of the whole circuit at transistor level (netlists, benches and the start-up waveforms of its sign-off run) added DR13 to DR17, and a reading of the changed plan added DR18 to DR21. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
 
 .. list-table::
    :header-rows: 1
@@ -84,4 +84,58 @@ The plan was reviewed before design work by reading the requirements and the arc
      - medium
      - The noise bench runs at code 16 and at code 0 and reports the worse figure. A 20 pF capacitor on the VBE1 node filters the diode's noise at low codes, where its resistance is highest.
      - noise bench, figures vn_100k_code16_nv and vn_100k_code0_nv
+     - yes
+   * - DR13
+     - The VBE1 gate filter capacitors went to vss. At power-up they held the PMOS mirror gates low, I1 overshot, VREF reached 1.184 V (13 % high) at ss_m40c_3v0, -40 C and relaxed with the filters, so settle was 28.4 us (24.4 us at tt).
+     - high
+     - Filter capacitors referred to vdd. Filtered gates and vbps preset from their unfiltered lines by a timer on the mix current, which releases after the bias lines have settled. A vbe boost and p2d helpers during the preset.
+     - row settle at every corner and both temperature ends
+     - yes
+   * - DR14
+     - Supply rejection above DC was never held: 23.7 dB at 10 kHz at tt, from the same capacitors to vss.
+     - high
+     - As DR13 and DR18.
+     - project row psrr_10k, at least 40 dB, the worse of slope codes 16 and 0, at every corner
+     - yes
+   * - DR15
+     - The schematics of pangap_vbe1 and pangap_dvbe were typed out by Python writers.
+     - medium
+     - Writers deleted. The schematics are the sources and are edited as schematics.
+     - reading the tree
+     - yes
+   * - DR16
+     - pangap::trim_code read the reading "0x1" as 1.0 V, because Tcl reads hexadecimal as a number, and trimmed the part.
+     - medium
+     - A reading must be a decimal number. Hexadecimal, binary and octal forms are refused with a message.
+     - tests/cases/hex.readings and the garbled-reading cases of tests/trim.test
+     - yes
+   * - DR17
+     - Each stage adds 1.2 to 1.6 % more than NF(T) VT ln 64 (111.0 against 109.5 mV at 27 C), more at 85 C.
+     - low
+     - No fix. The stage bench shows the 8:1 split exact to 0.01 % and the excess to come from Q1 itself (emitter resistance, base-charge modulation, high injection, less its self-heating). The trim and the model take it up.
+     - stage bench; rows stage_dvbe and stage_offset on the drawn stage; design notes
+     - yes
+   * - DR18
+     - The 6 pF from vbe to vdd alone limited PSRR at 10 kHz to 39 dB at tt and 27 dB at slope code 0.
+     - high
+     - All of vbe's capacitance (26 pF) to vss. vbe is preset by a boost current during start-up instead.
+     - row psrr_10k at slope codes 16 and 0
+     - yes
+   * - DR19
+     - A preset released with the core's start-up brings the overshoot back, because S3 still pulls vbp low when S2 releases.
+     - high
+     - The presets are held by their own timer until the bias lines have settled, and are fed from a replica line vbr rather than from vbp.
+     - row settle; row preset_release holds every new switch's current after settling below 1 % of the VBE1 diode current
+     - yes
+   * - DR20
+     - The model fault and the model's agreement could pass with a wrong model: a patch to the drawn stage moves nothing, and at the design codes the model only interpolates its fit points.
+     - high
+     - Model fault in a cell that stays schematic. Agreement rows at other codes and temperatures, and on noise.
+     - model bench rows
+     - no, the model is not built
+   * - DR21
+     - CI ran only signoff/pangap.toml, so the drawn cell's own configuration would never gate a landing.
+     - medium
+     - make signoff, which .ci/run calls, runs signoff run on every configuration in signoff/.
+     - .ci/run
      - yes

@@ -4,13 +4,13 @@
 + vbp ptat_sense vbq iptat_sense k1 sense1 k2 sense2 k3 sense3 k4 sense4
 
 * bias
-xptat vdd vss vbp vbpc vbn vbnc vbps ptat_sense pangap_ptat
+xptat vdd vss vbp vbpc vbn vbnc vbps ptat_sense preset_n vbr pangap_ptat
 xiptat vdd vss vbp vbq vbqc iptat_sense pangap_iptat
 
 * vbe1
 xvbe1 vdd vss vbp vbpc vbq vbqc
 + trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe pangap_vbe1
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1
 
 * summing stack
 xstage1 vdd vss vbps vbpc vbe out1 k1 sense1 pangap_dvbe
@@ -27,5 +27,7 @@ cwire_vbn vbn vss 50f
 cwire_vbnc vbnc vss 50f
 cwire_vbq vbq vss 30f
 cwire_vbqc vbqc vss 30f
+cwire_vbr vbr vss 20f
+cwire_preset_n preset_n vss 20f
 cwire_vbe vbe vss 15f
 .ends

@@ -59,16 +59,16 @@ pangap::trim_code 1.0430 1.0433 12 $pangap::design   ;# code 16, flag ok
 
 ## Running
 
-The project needs the `signoff` command of this machine, ngspice 45, xschem and the IHP SG13G2 kit under $PDK_ROOT. The two commands below install the Debian packages they use, build the netlists from the schematics and run.
+The project needs the `signoff` command of this machine, ngspice 45, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT. The two commands below install the Debian packages they use, build the netlists from the schematics and the stage's layout, and run.
 
 ```
-make signoff    # signoff run signoff/pangap.toml, every bench at every corner
+make signoff    # signoff run on every configuration in signoff/, every bench at every corner
 make test       # tests of the product Tcl
 ```
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make signoff` runs signoff/pangap.toml (the whole circuit, kind models) and signoff/pangap_dvbe.toml (the drawn summing stage, kind analog) and leaves each log in build/signoff-NAME.log. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE with the parts of its excess over NF(T)·VT·ln 64 (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml): slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, and ss at 85 C and 3.0 V, where the noise has the least margin. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
+While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml): slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, and ss at 85 C and 3.0 V, where the noise has the least margin. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with the schematic stages. `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
 The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
 
@@ -76,7 +76,8 @@ The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl i
 
 | folder | holds |
 |---|---|
-| cells/ | the xschem schematics and symbols of the leaf cells; pangap_vbe1 and pangap_dvbe are typed out by the scripts beside them |
+| cells/ | the xschem schematics and symbols of the leaf cells |
+| layout/ | the Magic script that draws pangap_dvbe, and the script that plots it |
 | netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
 | benches/ | the ngspice decks and Tcl command benches of the sign-off configuration |
 | tcl/ | the trim procedure, the design constants, the noise-share measurement and the bench helpers |
@@ -84,4 +85,4 @@ The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl i
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | records/ | the configurations of the corner crossings and the long mismatch runs, run outside CI |
 | tests/ | tests of the product Tcl, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout plot |

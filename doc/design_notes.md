@@ -22,9 +22,9 @@ The first start-up released when the diode node d1 rose, which it also does with
 
 The noise bench at tt gave 49.6 nV/rtHz at 100 kHz, 18.5 nV of it from the PTAT core's own devices. An AC current injected on vbp reached VBE1 at 0.54 kΩ but each stage output at 4.3 kΩ at 100 kHz. The 9:1 source and the sink share vbp, so the current ratio of Q1 to Q8 holds, but the whole stage current moves, and the buffer holds node K less firmly as its loop gain falls with frequency. The stages now take their gates from vbps, a copy of vbp behind 300 kΩ of rppd with 5 pF to vdd inside pangap_ptat. This also takes 16 pF of gate capacitance off the core's loop. The output noise fell to 46.2 nV/rtHz (noise bench, tt, schematic).
 
-## Settling after a 10 µs ramp: missed
+## Settling after a 10 µs ramp: first three attempts
 
-The settle row (at most 20 µs after a 10 µs ramp) is missed at tt. Three attempts are recorded.
+The settle row (at most 20 µs after a 10 µs ramp) was missed at tt in the first integration. Three attempts are recorded.
 
 | attempt | change | settle_us at -40 C | settle_us at 85 C |
 |---|---|---|---|
@@ -33,13 +33,30 @@ The settle row (at most 20 µs after a 10 µs ramp) is missed at tt. Three attem
 | 2 | g1 trickle raised to 1/10 of Iu | 20.3 | 31.4 |
 | 3 | stage bias behind an RC filter, current-sensing start-up, VBE1 gate filters returned to vss | 24.4 | 24.1 |
 
-All figures are from the startup bench at tt_27c_3v3 on the schematic. The remaining tail comes from the VBE1 cell. Its gate filters (790 kΩ on vbp and vbq, 600 kΩ on the PMOS mirror gate, each into about 8 pF) set poles near 25 to 40 kHz for the noise at 100 kHz, and they relax for about 10 µs after the bias lines settle. Meeting 20 µs with these filters needs a start-up assist that presets the filter nodes, or filter poles near 50 kHz with the noise made up elsewhere. The row stays in signoff/pending with its best figure, 24.4 µs.
+All figures are from the startup bench at tt_27c_3v3 on the schematic. The third attempt left 24.4 µs at tt and 28.4 µs at ss_m40c_3v0, -40 C. Its start-up waveforms showed the cause. With the filter capacitors CF1 to CF3 on vss, the PMOS mirror gates of the VBE1 cell were held low at power-up, so I1 ran far above its value. VREF overshot its final value by 13 % (1.184 V at 25 µs, ss_m40c_3v0, -40 C) and then relaxed with the filters' 4 µs. The same capacitors held the gates still while vdd moved, so the PSRR bench gave 66.3 dB at DC but 23.7 dB at 10 kHz (tt).
 
-The third attempt returned the VBE1 gate filters to vss. With them to vdd the filtered gates were held off at power-up and I1 arrived late. The cost is supply rejection above a few hundred hertz: the PSRR bench gives 66.3 dB at DC but 23.7 dB at 10 kHz (tt). Only the DC figure is a row.
+## Settling and supply rejection: filter presets
+
+The filter capacitors CF1 to CF3 now go to vdd, the source of the PMOS mirrors they filter, and the 6 pF capacitor CV2 moved from vbe to vss, so all 26 pF on vbe go to vss. A preset then holds every filtered gate at its unfiltered line until the bias chain has settled. The preset signal preset_n comes from a timer in pangap_vbe1. CT (1.9 pF to vdd) is lifted with the supply ramp, MT, a small copy of the mix current, discharges it once the bias chain runs, and three inverters give preset_n. While it is low, PMOS switches join vbp_f, vbq_f and p2g to their unfiltered lines and vbps to its source. MB pushes about 4 Iu into vbe to charge its 26 pF, and MH with MHN, a short-channel diode and sink pair on p2d, make p2d slew about eight times faster. The vbp_f and vbps presets are fed from vbr, a four-unit replica of the core's vbp device inside pangap_ptat, because filters hung on vbp itself loaded the core and slowed its start. After the release a weak pull-up holds vbr at vdd, so MB and the replica are off and no new device draws idle current.
+
+The attempts below are settle times after the 10 µs ramp from copies of the startup deck, schematic.
+
+| attempt | change | result |
+|---|---|---|
+| 4 | preset held by a node charged from the start-up node st, vbp_f preset from vbp | never asserted, because st reaches only 1.2 V during the ramp: 54 µs at tt, 69 µs at ss |
+| 5 | timer capacitor to vdd discharged by a copy of the core current, presets from vbp | 41 µs at tt, 52 µs at ss: p2d slewed its gate capacitance slowly and vbe charged 26 pF from 1 µA |
+| 6 | p2d helpers and a vbe boost fed from vbp | 17.2 µs at tt, -40 C, 21.7 µs at tt, 85 C, 27.8 µs at ss: the filter capacitors on vbp slowed the core |
+| 7 | replica line vbr for the presets, timer on the core current | 2.6 µs at tt, -40 C but 16.0 µs at tt, 85 C and 16.7 µs at ss: the timer released before the p2d chain had settled |
+| 8 | timer driven from vbq | 7.4 to 8.2 µs, but the DC operating point failed ("timestep too small" in the psrr and noise benches), because vbr was left floating in the preset state |
+| 9 | weak always-on PMOS pull-up as the timer | released far too early (44 µs at tt, -40 C), DC operating point still failed |
+| 10 | the present timer with one inverter and the vbr pull-up gated by the timer node | the pull-up came on before the switches let go and restarted the core: 41 and 56 µs at tt |
+| 11 | three inverters, weak pull-up on the middle stage (the present circuit) | 7.0 and 5.1 µs at tt, 9.1 and 8.0 µs at ss_m40c_3v0, 3.9 and 2.8 µs at ff_85c_3v6 (-40 and 85 C) |
+
+The timer follows the mix current rather than a settled-bias check, and releases about 2 µs after the bias lines have settled at tt, -40 C. The current of every preset switch, of MB and of the timer after settling is printed by the startup bench and held below 1 % of the VBE1 diode current by the row preset_release. PSRR at 10 kHz is now 58.6 dB at worst over the three corners and slope codes 16 and 0 (psrr bench, schematic stages), held by the row psrr_10k. VBE1 at code 16 moved by +0.26 mV, so the trim centring was not repeated.
 
 ## Summing stage
 
-A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 91 to 93 degrees at about 1 MHz (stability bench, tt). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe are therefore unused. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
+A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 91 to 93 degrees at about 1 MHz (stability bench, tt). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe were therefore unused and were removed. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
 
 ## Summing stage: excess over the ideal ΔVBE
 
@@ -61,6 +78,19 @@ The shares below take one model effect out at a time from the dvbe devices alone
 | excess of the stage (excess_mv) | 0.96 mV | 1.51 mV | 2.16 mV |
 
 With all five model effects taken out, the stage gives 109.53 mV against the ideal 109.50 mV at 27 C. Every share is physics of the npn13G2 at Q1's current density. The base-charge term comes from the card's reverse Early voltage, because the Q1 junction sits 110 mV higher than each Q8 junction. Self-heating lowers VBE(Q1) and so takes away from the excess. The excess grows faster than T (0.55 mV from -40 to 27 C, 0.65 mV from 27 to 85 C), which bends VREF by about 0.4 mV over the range for the four stages. trim_curv and the slope trim take it up, and the model carries it because its stage parameters come from simulated ΔVBE at three temperatures. By the card's scaling of re and ikf with Nx, Q1 and each Q8 at Nx = 2 would halve the resistance and high-injection shares at the cost of area. This was not simulated or done, because the layout is drawn from the present schematic.
+
+## Layout of the summing stage
+
+layout/pangap_dvbe.tcl draws the stage in Magic (354.4 by 134.2 µm, 47 563 µm²). The PMOS source row is one strip of 28 fingers with a dummy at each end, with the anode, reference and tail fingers placed symmetrically about the reference pair in the centre. The cascode row repeats that order. The buffer pair MP1 and MP2 is drawn as ABBA pairs, the split-sink pair MNR and MNS and the load pair ML1 and ML2 as ABBA on shared diffusion, and their cascodes as A-BB-A. Q1 sits in the centre of a 3 by 3 array of the kit's npn13G2 cells with the eight Q8 around it. The dummies are separate devices about 1 µm beyond the end fingers, and MP1, MP2 and the NMOS pairs have none.
+
+Four problems were met while drawing it:
+
+- The Miller capacitor of 120 by 120 µm breaks MIM.g, which allows at most 5625 µm² for one MIM. It is now four 60 by 60 µm capacitors in parallel in the schematic and the layout, 0.4 % more capacitance through the perimeter term.
+- Magic's MOS generator with conn_gates 1 puts the end finger's gate metal2 0.15 µm from the outer stripe (M2.b), so the gates are joined on metal3 instead.
+- Magic's cap_cmim generator clips w and l to 30 µm unless wmax and lmax are cleared.
+- Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so the script adds them after `gds write` with a short klayout.db step.
+
+The extraction carries 1.70 pF of wiring capacitance (figure pangap_dvbe.wiring_fF of `signoff run signoff/pangap_dvbe.toml`). It renumbers the eight Q8 instances, while Q1 keeps its name, so the stage bench probes Q1 alone. With all four stages extracted the op bench at tt gave VREF 1.0427 V against 1.0428 V on the schematic, before the filter presets were added.
 
 ## Trim curvature and the centre code
 
