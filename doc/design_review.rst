@@ -47,8 +47,8 @@ The plan was reviewed before design work by reading the requirements and the arc
      - The spread budget had no sampling margin and left out the 8:1 split, which the chord trim multiplies by 1.5.
      - high
      - Budget 1.6 mV, split sinks near 700 um2, PMOS units near 200 um2.
-     - vref_spread over 30 samples; a longer mismatch run as a make target
-     - 30 samples yes, longer run no
+     - vref_spread and tc_box_samples over 30 samples; make mismatch-trim over 200 samples, recorded in the design notes
+     - yes
    * - DR7
      - The white-noise shares could not be reached: a tail of one Iu gives 67 nV/rtHz.
      - high
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reading the requirements and the arc
      - medium
      - Budget 13 us, Miller capacitors chosen for phase margin and slewing together.
      - settle row at every corner and both temperature ends
-     - yes, row missed
+     - yes
    * - DR11
      - The startup bench timed VREF to its own final value, so a core that never started rested at a constant level and passed both settling rows. The function row runs only at each corner's own temperature and ramp.
      - high

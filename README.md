@@ -14,26 +14,28 @@ pangap is a low-noise bandgap reference hard macro on IHP SG13G2 for the synthes
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (`signoff run signoff/pangap.toml`) on the schematic: the xschem netlists of the four leaf cells under the hand-written levels, with estimated wire loads. No figure comes from an extracted layout or from the model yet. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+Every figure below comes from one run of `make signoff` on this version. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. No figure comes from the model yet. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| output noise at 100 kHz | at most 60 nV/rtHz | 47.2 nV/rtHz | ss_m40c_3v0 | met |
-| integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.2 µVrms | ff_85c_3v6 | met |
-| box temperature coefficient after trim | at most 30 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
+| output noise at 100 kHz | at most 60 nV/rtHz | 47.1 nV/rtHz | ss_m40c_3v0 | met, stages extracted |
+| integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.2 µVrms | ff_85c_3v6 | met, stages extracted |
+| box temperature coefficient after trim | at most 30 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met, stages extracted |
 | the same, stretch | at most 10 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
-| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.136 % | tt_27c_3v3 | met |
-| PSRR at DC | at least 55 dB | 65.1 dB | ff_85c_3v6 | met on the schematic; extracted stages not drawn yet |
-| settling after a 10 µs ramp | at most 20 µs | 28.4 µs | ss_m40c_3v0, -40 C | missed (24.4 µs at tt) |
-| settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met |
-| supply current | at most 400 µA | 264 µA | tt_27c_3v3 | met |
-| VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met |
-| sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met |
-| highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met |
-| phase margin of each buffer loop | at least 45 deg | 90.7 deg | ff_85c_3v6 | met |
+| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.143 % | tt_27c_3v3 | met, stages extracted |
+| PSRR at DC | at least 55 dB | 64.3 dB | ff_85c_3v6 | met, stages extracted |
+| settling after a 10 µs ramp | at most 20 µs | 9.1 µs | ss_m40c_3v0, -40 C | met, stages extracted |
+| settling after a 1 ms ramp | at most 20 µs | SLOW_FIGURE | every corner | met, stages extracted |
+| supply current | at most 400 µA | 269 µA | tt_27c_3v3 | met, stages extracted |
+| VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met, stages extracted |
+| sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met, stages extracted |
+| highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met, stages extracted |
+| phase margin of each buffer loop | at least 45 deg | 90.5 deg | ff_85c_3v6 | met, stages extracted |
 | model against transistors | at most 1 mV | | | not built |
 
-The project's own rows hold the start-up pull-downs below 1 % of the core branch after settling (worst 3.3e-5 %), the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.5 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its ΔVBE at 27 C and buffer offset on the extraction at each corner. Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them.
 
 ## Pins
 

@@ -116,20 +116,30 @@ The DAC follows D = 2^((code - 16)/8). Its largest step in the block bench is 2.
 
 ## Corner crossings
 
-`make crossings` runs every bench once at five crossings of the sign-off corners (records/pangap_crossings.toml, schematic). Each row runs at the crossing's own temperature and supply, settling after the 10 µs ramp only, and the collector-emitter row at the crossing's supply. The 1 ms ramp, the mismatch run, and the rows specified at tt alone are left out.
+`make crossings` runs every bench once at five crossings of the sign-off corners (records/pangap_crossings.toml) with the schematic stages, to keep the run short. Each row runs at the crossing's own temperature and supply, settling after the 10 µs ramp only, and the collector-emitter row at the crossing's supply. The 1 ms ramp, the mismatch run, and the rows specified at tt alone are left out. The first run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit, and its verdict is SIGNOFF PASS.
 
 | row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs |
 |---|---|---|---|---|---|---|
 | noise at 100 kHz (nV/rtHz) | at most 60 | 46.9 | 44.3 | 39.1 | 52.6 | 53.6 |
 | integrated noise (µVrms) | at most 40 | 18.0 | 19.3 | 15.8 | 21.4 | 22.0 |
-| box after trim (ppm/C) | at most 30 | 7.3 | 3.1 | 5.0 | 0.7 | 6.7 |
-| PSRR at DC (dB) | at least 55 | 68.9 | 63.2 | 65.4 | 65.9 | 64.5 |
-| settling after a 10 µs ramp (µs) | at most 20 | 30.4 | 17.2 | 18.1 | 32.6 | 28.1 |
-| VREF (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.046 |
+| box after trim (ppm/C) | at most 30 | 7.3 | 3.1 | 5.0 | 0.8 | 6.7 |
+| trim code | 0 to 31, no flag | 16 | 15 | 15 | 15 | 16 |
+| PSRR at DC (dB) | at least 55 | 68.9 | 62.9 | 65.4 | 64.6 | 64.5 |
+| PSRR at 10 kHz (dB) | at least 40 | 58.8 | 59.2 | 60.0 | 57.7 | 58.0 |
+| settling after a 10 µs ramp (µs) | at most 20 | 9.2 | 6.0 | 5.1 | 7.0 | 8.0 |
+| VREF (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.047 |
 | highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 |
-| least phase margin (deg) | at least 45 | 95.8 | 90.6 | 87.0 | 92.6 | 91.4 |
+| least phase margin (deg) | at least 45 | 95.9 | 90.6 | 87.0 | 92.6 | 91.4 |
 | ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 |
-| ptat core VDS margin (mV) | at least 100 | 113.7 | 110.9 | 153.9 | 175.9 | 214.3 |
+| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 |
 | stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.701 | 0.511 | 0.511 |
 
-Settling is missed at the three crossings with wcs passives and met at the two with bcs. This is the miss already listed for the sign-off corners, where the VBE1 gate filters relax after the bias lines settle, and the wcs rppd and MIM corners lengthen those filters. It is listed in signoff/pending. The noise at ss, 85 C and 3.0 V is the highest of any corner run so far. It meets the limit but lies 3.6 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.6 nV/rtHz above it. The supply current reaches 467 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest, 7.3 µA. No row judges it there, because the specification bounds the current at tt alone. The 8:1 split of the stage stays within 0.01 % of 8 at every crossing, and the stage excess lies between 0.92 and 2.17 mV. The trim procedure returns code 15 or 16 with no flag.
+Every row is met at every crossing. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.6 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.6 nV/rtHz above it. The supply current reaches about 470 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
+
+## Mismatch runs
+
+Both long runs use the schematic stages, because the extracted stages double the run time. The 30-sample rows of the sign-off run use the extracted stages.
+
+`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Untrimmed, VREF at code 16 spreads with a sigma of 6.5 mV at 27 C. The trim procedure returned codes 10 to 24 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.9 and 8.1 ppm/C (sigma 1.8 ppm/C), and VREF at 27 C lies between 1.0395 and 1.0485 V with a sigma/mean of 0.155 % (1.62 mV), against 0.2 % for a 3-sigma spread of 0.6 %. No sample failed a row.
+
+`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml). Every sample starts and settles. Settling takes 8.3 to 9.7 µs at -40 C and 7.3 to 10.6 µs at 85 C, against 20 µs. The settled VREF lies between 1.036 and 1.055 V at -40 C and between 1.032 and 1.062 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch and the filter presets at most 8e-4 % of the VBE1 diode current after settling.
