@@ -9,8 +9,12 @@ CROSSINGS := records/pangap_crossings.toml
 BENCH ?= op
 CORNER ?= tt_27c_3v3
 JOBS ?= 4
+VENV := build/venv
+MATPLOTLIB := 3.11.2
+PLOT_RUN ?= build/signoff/pangap
+PLOT_ARGS ?=
 
-.PHONY: all setup netlists layout plot-layout sim test signoff characterise resistors crossings mismatch-trim mismatch-startup clean
+.PHONY: all setup netlists layout plot-layout plots sim test signoff characterise resistors crossings mismatch-trim mismatch-startup records clean
 
 all: netlists layout
 
@@ -19,7 +23,7 @@ setup:
 	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 \
 	  && command -v patch >/dev/null && command -v rsync >/dev/null \
 	  || { apt-get update -qq && apt-get install -y -qq tcl tcllib patch rsync >/dev/null; }
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem openvaf signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 kit under PDK_ROOT"; exit 1; }
 
 netlists: setup $(NETLISTS)
@@ -43,6 +47,17 @@ plot-layout: doc/plots/pangap_dvbe_layout.png
 doc/plots/pangap_dvbe_layout.png: $(LAYOUT) layout/plot.py
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@
+
+# datasheet curves from the output of a sign-off run (or of signoff sim, with PLOT_RUN and PLOT_ARGS)
+plots: plot-layout $(VENV)/matplotlib-$(MATPLOTLIB)
+	$(VENV)/bin/python tools/plots.py $(PLOT_RUN) --out doc/plots $(PLOT_ARGS)
+
+# the stamp names the pinned version, so a missing, broken or older venv is built again
+$(VENV)/matplotlib-$(MATPLOTLIB):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==$(MATPLOTLIB)
+	touch $@
 
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -79,6 +94,10 @@ mismatch-trim: netlists
 mismatch-startup: netlists
 	signoff sim records/pangap_startup_mismatch.toml startup --corner ss_m40c_3v0 --schematic --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup
+
+# long records with the model, written to doc/records.md
+records: netlists layout
+	tclsh tools/records.tcl
 
 clean:
 	rm -rf build

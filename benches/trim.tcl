@@ -43,7 +43,8 @@ set sweep [run sweep [list \
     "let vmax = vecmax(v(vref))" "let vmin = vecmin(v(vref))" \
     "let v27 = v(vref)\[67\]" \
     "let tc = (vmax - vmin)/(v27*125)*1e6" \
-    {echo "tc = $&tc"} {echo "v27 = $&v27"}] {tc v27}]
+    {echo "tc = $&tc"} {echo "v27 = $&v27"} \
+    "wrdata [file join $folder vref_temp.txt] v(vref)"] {tc v27}]
 
 puts "v27_code16_v = [dict get $readings v27]"
 puts "v85_code16_v = [dict get $readings v85]"

@@ -257,7 +257,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l158 sig_type=std_logic lab=mix}
 C {lab_pin.sym} 20 230 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {slope mirror diode, l=40u keeps gm low} 40 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MN1D w=13.52u l=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MN1D w=13.48u l=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 170 0 1 {name=l161 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 400 200 0 0 {name=l162 sig_type=std_logic lab=mix}
 C {lab_pin.sym} 440 230 0 1 {name=l163 sig_type=std_logic lab=vss}
@@ -275,12 +275,12 @@ C {lab_pin.sym} 1240 200 0 0 {name=l170 sig_type=std_logic lab=mix}
 C {lab_pin.sym} 1280 230 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {sets I1 near 0.82 uA at code 16, the zero-TC point at trim_curv 12} 1300 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 200 0 0 {name=MN2B w=3.15u l=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 200 0 0 {name=MN2B w=3.14u l=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l173 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 1660 200 0 0 {name=l174 sig_type=std_logic lab=mix}
 C {lab_pin.sym} 1700 230 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 200 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {+9.05 % with trim_slope_0 = 1, x 2^(1/8)} 1720 245 0 0 0.16 0.16 {}
+T {+9.05 % with trim_slope_0 = 1, x 2^(1/8); mn2b and mn1d hold every step under 2.3 mV} 1720 245 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MN2S w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l177 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 2080 200 0 0 {name=l178 sig_type=std_logic lab=trim_slope_0}

@@ -58,9 +58,9 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR8
      - A model with constant NF misses the transistors by up to 4.6 mV over temperature.
      - high
-     - NF(T) in the model, each stage fitted as a quadratic in temperature.
-     - model_agreement at tt
-     - no, the model is not built
+     - NF(T) in the model, fitted with its TNF from the diode runs at three temperatures, and each stage fitted as a quadratic in temperature.
+     - model bench: model_agreement at tt, and the project's row model_between at other codes and temperatures
+     - yes
    * - DR9
      - npn13G2 self-heating had been put below 0.05 K. Q1 heats by 0.3 K at tt and 0.5 K at ff_85c_3v6.
      - medium
@@ -130,9 +130,9 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR20
      - The model fault and the model's agreement could pass with a wrong model: a patch to the drawn stage moves nothing, and at the design codes the model only interpolates its fit points.
      - high
-     - Model fault in a cell that stays schematic. Agreement rows at other codes and temperatures, and on noise.
-     - model bench rows
-     - no, the model is not built
+     - Model fault in a cell that stays schematic (two slope bits swapped in pangap_vbe1). Agreement rows at other codes and temperatures, and on noise.
+     - model bench rows model_between (slope codes 0, 10, 21, 31 and trim_curv 11, 13 between the fit temperatures), model_noise, model_dac_step and model_dac_monotonic; the fault tests/faults/vbe1_slope_bits_swapped.patch, caught by model_dac_monotonic
+     - yes
    * - DR21
      - CI ran only signoff/pangap.toml, so the drawn cell's own configuration would never gate a landing.
      - medium

@@ -16,7 +16,7 @@ proc pangap::bench::deck {path title header control} {
     foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice} {
         puts $out ".include [file join $root $file]"
     }
-    puts $out "vsupply vdd 0 {vdd}"
+    puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out "xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0"
     puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap"
     puts $out ".control\n$control\n.endc\n.end"

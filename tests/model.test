@@ -1,0 +1,213 @@
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases model]
+lappend auto_path [file join [file dirname $here] tcl]
+package require pangap::model 1.0
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance*abs($expected)}
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc text {name} {
+    set channel [open [case $name] r]
+    set result [read $channel]
+    close $channel
+    return $result
+}
+
+# diode written out again here, apart from the product code
+proc diode_vbe {celsius current is0 xti eg nf0 tnf} {
+    set kelvin [expr {$celsius + 273.15}]
+    set ratio [expr {$kelvin/300.15}]
+    set nfvt [expr {$nf0*(1.0 + $tnf*($celsius - 27.0))*1.380649e-23*$kelvin/1.602176634e-19}]
+    set saturation [expr {$is0*$ratio**$xti*exp($eg*($ratio - 1.0)/$nfvt)}]
+    expr {$nfvt*log($current/$saturation)}
+}
+
+# quadratic stage terms
+
+test quadratic-known {a known parabola about 27 C comes back exactly} -body {
+    set points {}
+    foreach t {-40 27 85} {
+        lappend points $t [expr {0.111 + 3.9e-4*($t - 27) + 8e-8*($t - 27)**2}]
+    }
+    lassign [pangap::model::quadratic $points 27] a b c
+    list [near $a 0.111 1e-12] [near $b 3.9e-4 1e-9] [near $c 8e-8 1e-6]
+} -result {1 1 1}
+
+test quadratic-order {the order of the points does not matter} -body {
+    set first [pangap::model::quadratic {-40 1.0 27 2.0 85 4.0} 27]
+    set second [pangap::model::quadratic {85 4.0 -40 1.0 27 2.0} 27]
+    expr {[lmap x $first y $second {near $x $y 1e-12}] eq {1 1 1}}
+} -result 1
+
+test quadratic-twice {two points at one temperature} -body {
+    pangap::model::quadratic {27 1.0 27 2.0 85 4.0} 27
+} -returnCodes error -result {a quadratic needs three distinct temperatures}
+
+# diode laws
+
+test emission-known {the slope of vbe against ln i gives nf at that temperature} -body {
+    set currents {0.2e-6 0.8e-6 3.2e-6}
+    set voltages [lmap i $currents {diode_vbe 85 $i 1.2e-16 5.0 0.97 1.02 1.6e-4}]
+    near [pangap::model::emission 85 $currents $voltages] [expr {1.02*(1 + 1.6e-4*58)}] 1e-9
+} -result 1
+
+test emission-law-known {nf0 and tnf from three temperatures} -body {
+    set coefficients [lmap t {-40 27 85} {expr {1.02*(1 + 1.6e-4*($t - 27))}}]
+    lassign [pangap::model::emission_law {-40 27 85} $coefficients 27] nf0 tnf
+    list [near $nf0 1.02 1e-12] [near $tnf 1.6e-4 1e-9]
+} -result {1 1}
+
+test saturation-known {is0, xti and eg come back from vbe at three temperatures} -body {
+    set points {}
+    foreach t {-40 27 85} {
+        foreach i {0.5e-6 2e-6} {
+            lappend points $t $i [diode_vbe $t $i 1.2e-16 5.0 0.97 1.02 1.6e-4]
+        }
+    }
+    lassign [pangap::model::saturation_law $points 1.02 1.6e-4 27] is0 xti eg
+    list [near $is0 1.2e-16 1e-6] [near $xti 5.0 1e-6] [near $eg 0.97 1e-6]
+} -result {1 1 1}
+
+test saturation-sign {a band gap of the other sign is not fitted} -body {
+    set points {}
+    foreach t {-40 27 85} {
+        lappend points $t 1e-6 [diode_vbe $t 1e-6 1.2e-16 5.0 -0.97 1.02 1.6e-4]
+    }
+    lassign [pangap::model::saturation_law $points 1.02 1.6e-4 27] is0 xti eg
+    near $eg -0.97 1e-6
+} -result 1
+
+test saturation-current {a current that is not positive} -body {
+    pangap::model::saturation_law {-40 1e-6 0.7 27 0 0.6 85 1e-6 0.5} 1.02 1.6e-4 27
+} -returnCodes error -result {diode current 0.0 is not positive}
+
+# noise
+
+test noise-known {white and flicker parts from 10 Hz and 100 kHz} -body {
+    set white 40e-9
+    set flicker 3e-6
+    set low [expr {sqrt($white**2 + $flicker**2/10.0)}]
+    set high [expr {sqrt($white**2 + $flicker**2/1e5)}]
+    lassign [pangap::model::noise_split 10 $low 1e5 $high] w f
+    list [near $w $white 1e-9] [near $f $flicker 1e-9]
+} -result {1 1}
+
+test noise-no-white {a density that falls faster than 1/f leaves no white part} -body {
+    pangap::model::noise_split 10 1e-6 1e5 1e-12
+} -returnCodes error -match glob -result {*leave no white part}
+
+test noise-order {frequencies must rise} -body {
+    pangap::model::noise_split 1e5 40e-9 10 1e-6
+} -returnCodes error -match glob -result {noise frequencies * must be positive and rising}
+
+# worst values
+
+test worst-first {the largest difference, found at the first point} -body {
+    lassign [pangap::model::worst_difference {-40 1.0 27 1.0 85 1.0} {-40 1.003 27 1.001 85 0.999}] worst where
+    list [format %.6f $worst] $where
+} -result {0.003000 -40}
+
+test worst-last {the largest difference, found at the last point and below} -body {
+    lassign [pangap::model::worst_difference {-40 1.0 27 1.0 85 1.0} {-40 1.001 27 0.999 85 0.996}] worst where
+    list [format %.6f $worst] $where
+} -result {0.004000 85}
+
+test worst-scale {curves on different temperatures} -body {
+    pangap::model::worst_difference {-40 1.0 27 1.0} {-40 1.0 25 1.0}
+} -returnCodes error -result {the curves differ in scale: 27 against 25}
+
+test worst-length {curves of different length} -body {
+    pangap::model::worst_difference {-40 1.0 27 1.0} {-40 1.0}
+} -returnCodes error -result {the curves have 2 and 1 points}
+
+test largest-order {the largest and smallest of unequal values in both orders} -body {
+    list [pangap::model::largest {2.1 2.3 2.2}] [pangap::model::largest {2.3 2.2 2.1}] \
+        [pangap::model::smallest {2.1 2.3 -2.2}] [pangap::model::smallest {-2.2 2.3 2.1}]
+} -result {2.3 2.3 -2.2 -2.2}
+
+test steps-known {steps of a table, one stepping back} -body {
+    lmap step [pangap::model::steps {1.000 1.002 1.001 1.004}] {format %.4f $step}
+} -result {0.0020 -0.0010 0.0030}
+
+test steps-garbled {a table value that is not a number} -body {
+    pangap::model::steps {1.0 x 1.2}
+} -returnCodes error -result {table value is not a finite number: "x"}
+
+# simulator output
+
+test curve-read {a wrdata curve} -body {
+    pangap::model::read_curve [case curve.txt]
+} -result {-40.0 1.0444 -35.0 1.0445 27.0 1.043}
+
+test curve-pick {values at chosen temperatures} -body {
+    pangap::model::pick [pangap::model::read_curve [case curve.txt]] {27 -40}
+} -result {1.043 1.0444}
+
+test curve-pick-missing {a temperature the curve does not hold} -body {
+    pangap::model::pick [pangap::model::read_curve [case curve.txt]] {85}
+} -returnCodes error -result {the curve has no point at 85}
+
+test curve-garbled {a value that is not a number} -body {
+    pangap::model::read_curve [case curve_garbled.txt]
+} -returnCodes error -match glob -result {*curve_garbled.txt line 2 is not a finite number: "volts"}
+
+test curve-nan {a value that is nan} -body {
+    pangap::model::read_curve [case curve_nan.txt]
+} -returnCodes error -match glob -result {*curve_nan.txt line 1 is not a finite number: "nan"}
+
+test curve-columns {three columns} -body {
+    pangap::model::read_curve [case curve_columns.txt]
+} -returnCodes error -match glob -result {*needs two columns*}
+
+test curve-empty {an empty curve} -body {
+    pangap::model::read_curve [case curve_empty.txt]
+} -returnCodes error -match glob -result {curve *curve_empty.txt is empty}
+
+test curve-missing {no curve file} -body {
+    pangap::model::read_curve [case no_such_curve.txt]
+} -returnCodes error -match glob -result {cannot read curve *}
+
+test printed-known {values printed by ngspice} -body {
+    pangap::model::printed [text printed.log] {i1_27_16_12 vbe_27_16_12}
+} -result {i1_27_16_12 8.13864e-7 vbe_27_16_12 0.601822}
+
+test printed-missing {a wanted value that was not printed} -body {
+    pangap::model::printed [text printed.log] {vbe_85_16_12}
+} -returnCodes error -result {the run printed no vbe_85_16_12}
+
+test printed-garbled {a printed value that is nan} -body {
+    pangap::model::printed [text printed_garbled.log] {i1_27_16_12}
+} -returnCodes error -result {i1_27_16_12 is not a finite number: "nan"}
+
+test printed-twice {a value printed twice} -body {
+    pangap::model::printed [text printed_twice.log] {vbe_27_16_12}
+} -returnCodes error -result {the run printed vbe_27_16_12 more than once}
+
+test simulate-good {a deck that runs} -setup {
+    set folder [makeDirectory simulate_good]
+    file copy -force [case good.sp] $folder
+} -body {
+    pangap::model::simulate [file join $folder good.sp] {half}
+} -cleanup {
+    removeDirectory simulate_good
+} -result {half 1.0}
+
+test simulate-broken {a deck that ngspice cannot run} -setup {
+    set folder [makeDirectory simulate_broken]
+    file copy -force [case broken.sp] $folder
+} -body {
+    pangap::model::simulate [file join $folder broken.sp] {half}
+} -cleanup {
+    removeDirectory simulate_broken
+} -returnCodes error -match glob -result {ngspice*broken.sp*}
+
+cleanupTests

@@ -2,6 +2,8 @@
 
 pangap is a low-noise bandgap reference hard macro on IHP SG13G2 for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode (VBE1) plus four stacked ΔVBE stages, each an npn13G2 pair at a current-density ratio of 64. Because the stages are summed rather than one ΔVBE amplified by a resistor ratio, their noise adds in power. The output is about 1.043 V with 46 nV/rtHz at 100 kHz at the typical corner. A 5-bit code trims the slope, and a 4-bit code sets the curvature mix, which is held at a design value.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its users: parameters over the corners, pins, the trim procedure, start-up and supply behaviour, and the layout.
+
 ```
  vdd ──┬──────────────┬──────────────┬───────────────────────────────┐
   ┌────┴─────┐   ┌────┴─────┐   ┌────┴──────┐   ┌───────┐      ┌───────┐
@@ -36,6 +38,25 @@ Every figure below comes from one run of `make signoff` on this version. signoff
 The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.5 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its ΔVBE at 27 C and buffer offset on the extraction at each corner. Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them.
+
+## Model
+
+models/pangap.va is a Verilog-A model of the whole macro for OpenVAF, with the pins of the subcircuit pangap. It gives VREF as VBE1 + Σ stage_k + V_os, where VBE1 = NF(T)·VT·ln(I1/IS(T)) follows the diode law of the npn13G2 card with NF(T) = NF0·(1 + TNF·(T - TNOM)), I1 = D(trim_slope)·[(1 - x)·I_PTAT(T) + x·I_IPTAT(T)] with x = trim_curv/32, and each stage is a quadratic in temperature. VREF is driven through the output resistance of the last stage (about 6.8 kΩ), and the output carries white and 1/f noise, the VBE1 part scaled with I1. The trim pins are read against half of vdd. The model has no start-up, no supply dependence and no pole in its noise, so start-up, PSRR and noise above 100 kHz are the transistors' figures in the datasheet, not the model's.
+
+Its parameters are not typed in anywhere. The model bench (benches/model.tcl) fits them at the corner of its run from block runs of the bias cells, VBE1 and the four extracted stages, compiles the model with openvaf, and compares it with the transistors. A sign-off run leaves the fitted parameters in build/signoff/pangap/spec/model/tt_27c_3v3/model.params, one `name value` a line. For a system simulation, compile the model and put those values on the model line:
+
+```
+openvaf models/pangap.va -o pangap.osdi
+```
+```
+.control
+pre_osdi pangap.osdi
+.endc
+nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 pangap_tt
+.model pangap_tt pangap nf0=1.0234 tnf=1.675e-4 ...   $ every line of model.params
+```
+
+`make records` uses the model for the records too long for CI and writes them to doc/records.md: VREF against temperature for every slope code at the design trim_curv and its neighbours, the trim step at three temperatures, the noise spectrum from 0.1 Hz to 10 MHz, and the model against the transistors at the ss and ff corners.
 
 ## Pins
 
@@ -74,6 +95,21 @@ While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one 
 
 The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
 
+## Curves
+
+The benches leave their curves in their run folders under build/signoff/pangap/spec/BENCH/CORNER, and `make plots` turns them into the datasheet figures in doc/plots/. It redraws the layout plot first, installs matplotlib 3.11.2 into build/venv when that is missing, and runs tools/plots.py on the output of the last `make signoff`.
+
+| figure | bench and file | shows |
+|---|---|---|
+| vref_temp.png | trim, vref_temp.txt | VREF from -40 to 85 C at the trimmed slope code, at every corner |
+| noise_density.png | noise, noise_density_16.txt and noise_density_0.txt | output noise density from 10 Hz to 100 kHz at slope codes 16 and 0 |
+| psrr.png | psrr, psrr_curve_16.txt and psrr_curve_0.txt | supply rejection from 1 Hz to 10 MHz at slope codes 16 and 0 |
+| startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner |
+| trim_step.png | model, dac_table.txt at tt_27c_3v3 | VREF step between neighbouring slope codes at 27 C, for the VBE1 block run and the Verilog-A model |
+| pangap_dvbe_layout.png | the GDS of `make layout` | the drawn summing stage |
+
+Each title names the netlists behind the curves and the run that made them. The script reads every file it needs before it writes any figure, and stops with the name of each file that is missing or malformed. The output of `signoff sim` is plotted by naming its folder, its corners and the figures it holds, for example `make plots PLOT_RUN=build/sim/tt PLOT_ARGS="--corners tt_27c_3v3 noise_density"`.
+
 ## Layout of the tree
 
 | folder | holds |
@@ -82,9 +118,10 @@ The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl i
 | layout/ | the Magic script that draws pangap_dvbe, and the script that plots it |
 | netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
 | benches/ | the ngspice decks and Tcl command benches of the sign-off configuration |
-| tcl/ | the trim procedure, the design constants, the noise-share measurement and the bench helpers |
-| tools/ | the characterisation and resistor runs |
+| tcl/ | the trim procedure, the design constants, the noise-share measurement, the model fit and the bench helpers |
+| models/ | the Verilog-A model of the macro |
+| tools/ | the characterisation and resistor runs, the datasheet plots and the long records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | records/ | the configurations of the corner crossings and the long mismatch runs, run outside CI |
 | tests/ | tests of the product Tcl, their cases and the planted faults |
-| doc/ | design review table, design notes and the layout plot |
+| doc/ | datasheet, design review table, design notes, long records and the plots |

@@ -112,7 +112,17 @@ At trim_curv 12 and code 16 the simulated box is 2.28 ppm/C with a chord slope o
 
 ## VBE1 DAC margins
 
-The DAC follows D = 2^((code - 16)/8). Its largest step in the block bench is 2.2856 mV against 2.3 mV, with fitted widths for bits 0 to 2. Mismatch and corner spread will take some steps past 2.3 mV. Unit-ratio segments for those bits would hold the law better. The range is -36.5 mV at code 0 and +34.2 mV at code 31. A step of at most 2.3 mV cannot reach +36 mV in 15 steps, so the plan's symmetric range of ±36 mV about code 16 cannot be met together with its step limit. The lower end, which covers the mismatch spread, reaches 36 mV.
+The DAC follows D = 2^((code - 16)/8). Bits 3 and 4 are unit segments of the output mirror (x 2 and x 4), and bits 0 to 2 are fitted widths (MN2B, MM1E, MN1D). The first estimate of the step, 2.2856 mV, took NF·VT from the card (NF = 1.018). The diode runs of the model bench measure VBE1 itself, and the slope of VBE1 against ln I1 at 27 C is 26.47 mV, an effective NF of 1.0234, so the steps were 0.7 % larger than estimated. Bit 0 was 0.45 % above its ideal weight, and the largest step was 2.304 mV against the 2.3 mV of the plan. MN2B was narrowed from 3.15 to 3.14 µm and MN1D from 13.52 to 13.48 µm, which brought the largest step to 2.2985 mV in the diode run and 2.2984 mV in the model (model bench at tt_27c_3v3). Narrowing MM1E from 1.56 to 1.555 µm as well moved the worst step to code 24 (2.304 mV, because combined codes are not exactly the product of their bits), so MM1E stays at 1.56 µm. The exact 2^(1/8) law gives 2.2934 mV at this NF, so at tt no choice of widths can leave more than 7 µV below 2.3 mV. Mismatch and corner spread will take some steps past 2.3 mV.
+
+The range is -36.7 mV at code 0 and +34.4 mV at code 31 at 27 C. A step of at most 2.3 mV cannot reach +36 mV in 15 steps, so the plan's symmetric range of ±36 mV about code 16 cannot be met together with its step limit. The lower end, which covers the mismatch spread, reaches 36 mV. The DAC table in tcl/design.tcl, which the trim procedure uses, was taken again from the diode run after the change.
+
+## Verilog-A model
+
+models/pangap.va computes VREF as VBE1 + Σ stage_k + V_os, with VBE1 = NF(T)·VT·ln(I1/IS(T)) and I1 = D·[(1 - x)·I_PTAT + x·I_IPTAT], and drives vref through its output resistance. The model bench (benches/model.tcl) fits it at the corner of the run from two block runs on the sign-off netlists, so the extracted stages enter the fit. The diode run holds the bias cells and pangap_vbe1 alone and measures VBE1 and the diode current at slope codes 0, 16 and 31 and trim_curv 0, 12 and 15 at -40, 27 and 85 C, and at every slope code at 27 C. NF0 and TNF come from the slope of VBE1 against ln I1 at each temperature, IS0, XTI and EG from a least-squares fit of ln IS over all points, the PTAT and IPTAT shares from trim_curv 0 and 15, and the bit weights from the single-bit codes. The stack run feeds the four stages from an ideal copy of vbe and measures each stage's out - k (the stage term, fitted as a quadratic through the three temperatures) and k - in (the buffer offsets, V_os), the white and 1/f noise of VBE1 and of the stack at 10 Hz and 100 kHz (the stack fed from a quiet source), and the output resistance from a 1 µA load step.
+
+Fitted at tt_27c_3v3, NF0 is 1.0234 and TNF 167.5 ppm/K against 1.018 and 150 ppm/K in the card. The fit absorbs self-heating and the difference between VBIC's temperature law and the model's in XTI (5.85) and EG (0.967 V), which are therefore not the card's. The largest difference from the transistors at the trimmed code over -40 to 85 C is 0.034 mV, and 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures. The model's noise at 100 kHz is 0.1 % from the transistors' (46.2 nV/rtHz), because VBE1 and the stack add in power as the architecture assumes. At 10 Hz the model reads 4.5 % low (1178 against 1233 nV/rtHz), which the 1/f fit through two frequencies allows.
+
+Three faults were found while building the bench, none in the circuit: ngspice numbers its plots with one counter for every analysis, so the noise spectra are read with `setplot previous` rather than by plot name; stdout and stderr written to one file interleave, so ngspice's notes broke printed values and the two now go to separate files; and `echo` prints six digits, too coarse for 2 mV steps on 1 V, so every value is printed with `print` at twelve digits.
 
 ## Corner crossings
 
