@@ -172,24 +172,13 @@ def load_vref_temp(run, corners):
     return curves, netlist_source(folders)
 
 
-def load_noise(run, corners):
+def load_spectra(run, corners, bench, stem, scale):
     curves, folders = [], []
     for corner in corners:
-        folder = plain_run(run, "noise", corner)
+        folder = plain_run(run, bench, corner)
         for code in (16, 0):
-            frequency, density = read_curve(os.path.join(folder, f"noise_density_{code}.txt"))
-            curves.append((corner, code, frequency, [value * 1e9 for value in density]))
-        folders.append(folder)
-    return curves, netlist_source(folders)
-
-
-def load_psrr(run, corners):
-    curves, folders = [], []
-    for corner in corners:
-        folder = plain_run(run, "psrr", corner)
-        for code in (16, 0):
-            frequency, rejection = read_curve(os.path.join(folder, f"psrr_curve_{code}.txt"))
-            curves.append((corner, code, frequency, rejection))
+            frequency, values = read_curve(os.path.join(folder, f"{stem}_{code}.txt"))
+            curves.append((corner, code, frequency, [value * scale for value in values]))
         folders.append(folder)
     return curves, netlist_source(folders)
 
@@ -306,6 +295,7 @@ def draw_trim_step(data, label, path):
                             "VBE1 from the transistor block, VREF from the Verilog-A model", label)
     axes.plot(steps, vbe1, "o-", markersize=3, label="VBE1, transistor block")
     axes.plot(steps, vref, "s--", markersize=3, label="VREF, Verilog-A model")
+    axes.axhline(2.3, color="grey", linestyle=":", linewidth=0.8, label="2.3 mV, largest step of the plan")
     axes.set_xlabel("trim_slope code")
     axes.set_ylabel("V(code) - V(code - 1) (mV)")
     finish(figure, axes, path)
@@ -338,8 +328,8 @@ def main():
         sys.exit(f"plots: {error}")
     loaders = {
         "vref_temp": lambda: load_vref_temp(run, corners),
-        "noise_density": lambda: load_noise(run, corners),
-        "psrr": lambda: load_psrr(run, corners),
+        "noise_density": lambda: load_spectra(run, corners, "noise", "noise_density", 1e9),
+        "psrr": lambda: load_spectra(run, corners, "psrr", "psrr_curve", 1.0),
         "startup": lambda: load_startup(run, corners),
         "trim_step": lambda: load_trim_step(
             arguments.dac_table or os.path.join(run, "spec", "model", "tt_27c_3v3", "dac_table.txt")),
