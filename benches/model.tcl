@@ -35,7 +35,7 @@ proc tag {args} {
     return [string map {- m} [join $args _]]
 }
 
-proc echo {name expression} {
+proc show {name expression} {
     return [list "let $name = $expression" "print $name"]
 }
 
@@ -53,7 +53,7 @@ foreach celsius $fit_temperatures {
     foreach {code trim} [list 0 $curv 31 $curv 16 0 16 15 16 $curv] {
         set name [tag $celsius $code $trim]
         lappend control "alter vslope dc = $code" "alter vcurv dc = $trim" "op" \
-            {*}[echo vbe_$name v(vbe)] {*}[echo i1_$name -@q.xvbe1.xq1.qnpn13g2\[ie\]]
+            {*}[show vbe_$name v(vbe)] {*}[show i1_$name -@q.xvbe1.xq1.qnpn13g2\[ie\]]
         lappend wanted vbe_$name i1_$name
         lappend points $celsius $code $trim
     }
@@ -61,7 +61,7 @@ foreach celsius $fit_temperatures {
 lappend control "set temp = $tnom" "alter vcurv dc = $curv"
 for {set code 0} {$code < 32} {incr code} {
     lappend control "alter vslope dc = $code" "op" \
-        {*}[echo vbe_$code v(vbe)] {*}[echo i1_$code -@q.xvbe1.xq1.qnpn13g2\[ie\]]
+        {*}[show vbe_$code v(vbe)] {*}[show i1_$code -@q.xvbe1.xq1.qnpn13g2\[ie\]]
     lappend wanted vbe_$code i1_$code
 }
 set diode_wanted $wanted
@@ -72,26 +72,26 @@ set control {}
 set wanted {}
 foreach celsius $fit_temperatures {
     set name [tag $celsius]
-    lappend control "set temp = $celsius" "op" {*}[echo in_$name v(vbe)]
+    lappend control "set temp = $celsius" "op" {*}[show in_$name v(vbe)]
     lappend wanted in_$name
     for {set stage 1} {$stage <= 4} {incr stage} {
-        lappend control {*}[echo k${stage}_$name v(k$stage)] {*}[echo out${stage}_$name v(out$stage)]
+        lappend control {*}[show k${stage}_$name v(k$stage)] {*}[show out${stage}_$name v(out$stage)]
         lappend wanted k${stage}_$name out${stage}_$name
     }
 }
 
 # the stack alone sees a quiet source at the level of vbe
 lappend control "set temp = $tnom" "op" \
-    {*}[echo idd -i(vsupply)] {*}[echo i1_noise -@q.xvbe1.xq1.qnpn13g2\[ie\]] \
-    {*}[echo out4_unloaded v(out4)] "let level = v(vbe)" \
+    {*}[show idd -i(vsupply)] {*}[show i1_noise -@q.xvbe1.xq1.qnpn13g2\[ie\]] \
+    {*}[show out4_unloaded v(out4)] "let level = v(vbe)" \
     "alter ecopy gain = 0" "alter vin dc = \$&level" \
     "noise v(vbe) vsupply dec 1 10 100k" "setplot previous" \
-    {*}[echo vbe_noise_low onoise_spectrum\[0\]] \
-    {*}[echo vbe_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
+    {*}[show vbe_noise_low onoise_spectrum\[0\]] \
+    {*}[show vbe_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
     "noise v(out4) vin dec 1 10 100k" "setplot previous" \
-    {*}[echo stack_noise_low onoise_spectrum\[0\]] \
-    {*}[echo stack_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
-    "alter iload dc = 1u" "op" {*}[echo out4_loaded v(out4)]
+    {*}[show stack_noise_low onoise_spectrum\[0\]] \
+    {*}[show stack_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
+    "alter iload dc = 1u" "op" {*}[show out4_loaded v(out4)]
 lappend wanted idd i1_noise out4_unloaded vbe_noise_low vbe_noise_high \
     stack_noise_low stack_noise_high out4_loaded
 pangap::model::block_deck [path stack.sp] $header $curv 1 $control
@@ -104,30 +104,30 @@ foreach {between trim} $between_codes {
 }
 pangap::bench::deck [path between.sp] "pangap model between" $header [join $between_control \n]
 
-set between_run [checked {pangap::model::start [path between.sp]}]
-set stack_run [checked {pangap::model::start [path stack.sp]}]
-set diode [checked {pangap::model::simulate [path diode.sp] $diode_wanted}]
+set between_run [checked {pangap::bench::start [path between.sp]}]
+set stack_run [checked {pangap::bench::start [path stack.sp]}]
+set diode [checked {pangap::bench::run [path diode.sp] $diode_wanted}]
 
 # transistors at the trimmed code
 pangap::bench::deck [path readings.sp] "pangap model readings" $header [join [list \
     "set numdgt = 12" "alterparam curv=$curv" "reset" \
-    "set temp = 27" "op" {*}[echo v27 v(vref)] \
-    "set temp = 85" "op" {*}[echo v85 v(vref)]] \n]
-set readings [checked {pangap::model::simulate [path readings.sp] {v27 v85}}]
+    "set temp = 27" "op" {*}[show v27 v(vref)] \
+    "set temp = 85" "op" {*}[show v85 v(vref)]] \n]
+set readings [checked {pangap::bench::run [path readings.sp] {v27 v85}}]
 set procedure [checked {pangap::trim_code [dict get $readings v27] [dict get $readings v85] $curv $pangap::design}]
 set trimmed_code [dict get $procedure code]
 
 set trimmed_control [list "set numdgt = 12" "alterparam slope=$trimmed_code" "alterparam curv=$curv" "reset" \
     "dc temp $sweep_temperatures" "wrdata [path transistor_trimmed.txt] v(vref)" \
-    "set temp = $tnom" "op" {*}[echo vref_op v(vref)] \
+    "set temp = $tnom" "op" {*}[show vref_op v(vref)] \
     "noise v(vref) vsupply dec 1 10 100k" "setplot previous" \
-    {*}[echo noise_low onoise_spectrum\[0\]] \
-    {*}[echo noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
+    {*}[show noise_low onoise_spectrum\[0\]] \
+    {*}[show noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
 pangap::bench::deck [path trimmed.sp] "pangap model trimmed" $header [join $trimmed_control \n]
-set trimmed [checked {pangap::model::simulate [path trimmed.sp] {vref_op noise_low noise_high}}]
+set trimmed [checked {pangap::bench::run [path trimmed.sp] {vref_op noise_low noise_high}}]
 
-set stack [checked {pangap::model::finish $stack_run $wanted}]
-checked {pangap::model::finish $between_run {}}
+set stack [checked {pangap::bench::finish $stack_run $wanted}]
+checked {pangap::bench::finish $between_run {}}
 
 # fit
 proc diode {key} {
@@ -232,8 +232,8 @@ if {[catch {exec openvaf [file join $root models pangap.va] -o $osdi 2>@1} messa
 set model_control [list "alterparam slope=$trimmed_code" "alterparam curv=$curv" "reset" \
     "dc temp $sweep_temperatures" "wrdata [path model_trimmed.txt] v(vref)" \
     "set temp = $tnom" "noise v(vref) vsupply dec 1 10 100k" "setplot previous" \
-    {*}[echo noise_low onoise_spectrum\[0\]] \
-    {*}[echo noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
+    {*}[show noise_low onoise_spectrum\[0\]] \
+    {*}[show noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
 set model_wanted {noise_low noise_high}
 foreach {between trim} $between_codes {
     lappend model_control "alterparam slope=$between" "alterparam curv=$trim" "reset" \
@@ -241,14 +241,14 @@ foreach {between trim} $between_codes {
 }
 for {set table_code 0} {$table_code < 32} {incr table_code} {
     lappend model_control "alterparam slope=$table_code" "alterparam curv=$curv" "reset" \
-        "set temp = $tnom" "op" {*}[echo dac_$table_code v(vref)]
+        "set temp = $tnom" "op" {*}[show dac_$table_code v(vref)]
     lappend model_wanted dac_$table_code
 }
 lappend model_control "alterparam slope=$trimmed_code" "reset" "set temp = $tnom" \
-    "op" {*}[echo unloaded v(vref)] "alter iload dc = 1u" "op" {*}[echo loaded v(vref)]
+    "op" {*}[show unloaded v(vref)] "alter iload dc = 1u" "op" {*}[show loaded v(vref)]
 lappend model_wanted unloaded loaded
 pangap::model::model_deck [path model.sp] [list ".include $env(SIGNOFF_HEADER)"] $osdi $parameters $model_control
-set model [checked {pangap::model::simulate [path model.sp] $model_wanted}]
+set model [checked {pangap::bench::run [path model.sp] $model_wanted}]
 
 # comparison
 set transistor_curve [checked {pangap::model::read_curve [path transistor_trimmed.txt]}]

@@ -2,6 +2,7 @@ package require Tcl 8.6
 package provide pangap::bench 1.0
 
 namespace eval pangap::bench {
+    namespace export number
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -23,25 +24,74 @@ proc pangap::bench::deck {path title header control} {
     close $out
 }
 
-# runs a deck and returns the values it printed as "name = number"
+# writes a deck of the macro and runs it
 proc pangap::bench::simulate {folder name header control wanted} {
     set path [file join $folder $name.sp]
     deck $path "pangap $name" $header $control
-    set status [catch {exec ngspice -b $path 2>@1} output]
-    set log [open [file join $folder $name.log] w]
-    puts $log $output
-    close $log
-    if {$status != 0 || [regexp -line {^Error} $output]} {
-        throw {PANGAP BENCH} "ngspice failed in $name, see [file join $folder $name.log]"
+    return [run $path $wanted]
+}
+
+# checked numbers and simulator output
+
+proc pangap::bench::number {name value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        throw {PANGAP BENCH} "$name is not a finite number: \"$value\""
     }
+    return [expr {double($value)}]
+}
+
+# values printed as "name = number", each wanted name exactly once
+proc pangap::bench::printed {text wanted} {
     set values [dict create]
     foreach key $wanted {
-        if {![regexp -line "^$key = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
-            throw {PANGAP BENCH} "$name printed no $key"
+        set found [regexp -all -inline -line "^$key = (\\S+)\$" $text]
+        if {[llength $found] == 0} {
+            throw {PANGAP BENCH} "the run printed no $key"
         }
-        dict set values $key $value
+        if {[llength $found] > 2} {
+            throw {PANGAP BENCH} "the run printed $key more than once"
+        }
+        dict set values $key [number $key [lindex $found 1]]
     }
     return $values
+}
+
+# starts ngspice on a deck in the background; finish waits for it
+proc pangap::bench::start {path} {
+    set log [file rootname $path].log
+    set messages [file rootname $path].err
+    if {[catch {open "|ngspice -b [list $path] > [list $log] 2> [list $messages]" w} channel]} {
+        throw {PANGAP BENCH} "cannot start ngspice on [file tail $path]: $channel"
+    }
+    return [list $channel $path $log $messages]
+}
+
+# a failed run, an ngspice error or an ignored model parameter fails
+proc pangap::bench::finish {run wanted} {
+    lassign $run channel path log messages
+    set status [catch {close $channel}]
+    set texts {}
+    foreach name [list $log $messages] {
+        if {[catch {open $name r} file]} {
+            throw {PANGAP BENCH} "no output from [file tail $path]"
+        }
+        lappend texts [read $file]
+        close $file
+    }
+    lassign $texts text errors
+    if {$status != 0} {
+        throw {PANGAP BENCH} "ngspice failed on [file tail $path], see $messages"
+    }
+    foreach pattern {{^Error} {unrecognized parameter} {simulation\(s\) aborted}} {
+        if {[regexp -line -nocase $pattern "$text\n$errors"]} {
+            throw {PANGAP BENCH} "ngspice reported \"$pattern\" on [file tail $path], see $log and $messages"
+        }
+    }
+    return [printed $text $wanted]
+}
+
+proc pangap::bench::run {path wanted} {
+    return [finish [start $path] $wanted]
 }
 
 # typical models as the sign-off header gives them at tt_27c_3v3, for runs outside sign-off

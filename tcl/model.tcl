@@ -1,19 +1,14 @@
 package require Tcl 8.6
 package require pangap::trim
+package require pangap::bench
 package provide pangap::model 1.0
 
 namespace eval pangap::model {
+    namespace import ::pangap::bench::number
     variable zero_celsius 273.15
 }
 
 # checked numbers
-
-proc pangap::model::number {name value} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        throw {PANGAP MODEL} "$name is not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
-}
 
 proc pangap::model::numbers {name values} {
     set checked {}
@@ -24,22 +19,6 @@ proc pangap::model::numbers {name values} {
 }
 
 # simulator output
-
-# values printed as "name = number", each wanted name exactly once
-proc pangap::model::printed {text wanted} {
-    set values [dict create]
-    foreach key $wanted {
-        set found [regexp -all -inline -line "^$key = (\\S+)\$" $text]
-        if {[llength $found] == 0} {
-            throw {PANGAP MODEL} "the run printed no $key"
-        }
-        if {[llength $found] > 2} {
-            throw {PANGAP MODEL} "the run printed $key more than once"
-        }
-        dict set values $key [number $key [lindex $found 1]]
-    }
-    return $values
-}
 
 # a curve written by wrdata: one point a line, the scale then the value
 proc pangap::model::read_curve {path} {
@@ -362,42 +341,4 @@ proc pangap::model::model_deck {path header osdi parameters control} {
     puts $out $line
     puts $out ".control\npre_osdi $osdi\nset numdgt = 12\n[join $control \n]\n.endc\n.end"
     close $out
-}
-
-# starts ngspice on a deck in the background; finish waits for it
-proc pangap::model::start {path} {
-    set log [file rootname $path].log
-    set messages [file rootname $path].err
-    if {[catch {open "|ngspice -b [list $path] > [list $log] 2> [list $messages]" w} channel]} {
-        throw {PANGAP MODEL} "cannot start ngspice on [file tail $path]: $channel"
-    }
-    return [list $channel $path $log $messages]
-}
-
-# a failed run, an ngspice error or an ignored model parameter fails
-proc pangap::model::finish {run wanted} {
-    lassign $run channel path log messages
-    set status [catch {close $channel}]
-    set texts {}
-    foreach name [list $log $messages] {
-        if {[catch {open $name r} file]} {
-            throw {PANGAP MODEL} "no output from [file tail $path]"
-        }
-        lappend texts [read $file]
-        close $file
-    }
-    lassign $texts text errors
-    if {$status != 0} {
-        throw {PANGAP MODEL} "ngspice failed on [file tail $path], see $messages"
-    }
-    foreach pattern {{^Error} {unrecognized parameter} {simulation\(s\) aborted}} {
-        if {[regexp -line -nocase $pattern "$text\n$errors"]} {
-            throw {PANGAP MODEL} "ngspice reported \"$pattern\" on [file tail $path], see $log and $messages"
-        }
-    }
-    return [printed $text $wanted]
-}
-
-proc pangap::model::simulate {path wanted} {
-    return [finish [start $path] $wanted]
 }

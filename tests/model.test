@@ -177,26 +177,26 @@ test curve-missing {no curve file} -body {
 } -returnCodes error -match glob -result {cannot read curve *}
 
 test printed-known {values printed by ngspice} -body {
-    pangap::model::printed [text printed.log] {i1_27_16_12 vbe_27_16_12}
+    pangap::bench::printed [text printed.log] {i1_27_16_12 vbe_27_16_12}
 } -result {i1_27_16_12 8.13864e-7 vbe_27_16_12 0.601822}
 
 test printed-missing {a wanted value that was not printed} -body {
-    pangap::model::printed [text printed.log] {vbe_85_16_12}
+    pangap::bench::printed [text printed.log] {vbe_85_16_12}
 } -returnCodes error -result {the run printed no vbe_85_16_12}
 
 test printed-garbled {a printed value that is nan} -body {
-    pangap::model::printed [text printed_garbled.log] {i1_27_16_12}
+    pangap::bench::printed [text printed_garbled.log] {i1_27_16_12}
 } -returnCodes error -result {i1_27_16_12 is not a finite number: "nan"}
 
 test printed-twice {a value printed twice} -body {
-    pangap::model::printed [text printed_twice.log] {vbe_27_16_12}
+    pangap::bench::printed [text printed_twice.log] {vbe_27_16_12}
 } -returnCodes error -result {the run printed vbe_27_16_12 more than once}
 
 test simulate-good {a deck that runs} -setup {
     set folder [makeDirectory simulate_good]
     file copy -force [case good.sp] $folder
 } -body {
-    pangap::model::simulate [file join $folder good.sp] {half}
+    pangap::bench::run [file join $folder good.sp] {half}
 } -cleanup {
     removeDirectory simulate_good
 } -result {half 1.0}
@@ -205,7 +205,7 @@ test simulate-broken {a deck that ngspice cannot run} -setup {
     set folder [makeDirectory simulate_broken]
     file copy -force [case broken.sp] $folder
 } -body {
-    pangap::model::simulate [file join $folder broken.sp] {half}
+    pangap::bench::run [file join $folder broken.sp] {half}
 } -cleanup {
     removeDirectory simulate_broken
 } -returnCodes error -match glob -result {ngspice*broken.sp*}

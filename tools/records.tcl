@@ -33,7 +33,7 @@ foreach corner $corners {
     }
     set text [read $file]
     close $file
-    if {[catch {pangap::model::printed $text {code vref_err_mv between_err_mv noise_model_nv
+    if {[catch {pangap::bench::printed $text {code vref_err_mv between_err_mv noise_model_nv
             noise_transistor_nv noise_err_pct dac_step_max_mv dac_step_min_mv rout_model_kohm}} figures]} {
         note_failure "model bench at $corner" $figures
         continue
@@ -85,7 +85,7 @@ foreach celsius {-40 27 85} {
     }
 }
 pangap::model::model_deck [file join $out records.sp] $header $osdi $parameters $control
-if {[catch {pangap::model::simulate [file join $out records.sp] $wanted} table]} {
+if {[catch {pangap::bench::run [file join $out records.sp] $wanted} table]} {
     puts stderr "records: the model run failed: $table"
     exit 1
 }
