@@ -14,7 +14,7 @@ MATPLOTLIB := 3.11.2
 PLOT_RUN ?= build/signoff/pangap
 PLOT_ARGS ?=
 
-.PHONY: all setup netlists layout plot-layout plots sim test signoff characterise resistors crossings mismatch-trim mismatch-startup records clean
+.PHONY: all setup netlists layout rules plot-layout plots sim test signoff characterise resistors crossings mismatch-trim mismatch-startup records clean
 
 all: netlists layout
 
@@ -36,11 +36,22 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/pangap_dvbe.tcl
+# magic stops a script at its first tcl error, often after gds write, and still exits 0,
+# so its log is read for errors and the written gds for the marks added after gds write
+$(LAYOUT): layout/pangap_dvbe.tcl layout/marks.py
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pangap_dvbe.tcl >build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pangap_dvbe.tcl >build/layout/magic.log 2>&1 \
+	  || { echo "magic failed, see build/layout/magic.log"; rm -f $@; exit 1; }
+	@if grep -Ei '(^|[^[:alnum:]_])error' build/layout/magic.log; then \
+	  echo "magic reported an error, see build/layout/magic.log"; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+	@$(PYTHON_EXE) layout/marks.py $@ 111/0 7/0 || { echo "$@ lacks the marks added after gds write"; rm -f $@; exit 1; }
+
+# the project's measurement of LU.b and the space beside wide lines; signoff's drc judges the kit's rules
+rules: $(LAYOUT)
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT)
 
 plot-layout: doc/plots/pangap_dvbe_layout.png
 
