@@ -30,6 +30,7 @@ set fit_temperatures {-40 27 85}
 set sweep_temperatures {-40 85 5}
 set between_temperatures {-25 70 15}
 set between_codes [list 0 $curv 10 $curv 21 $curv 31 $curv 16 [expr {$curv - 1}] 16 [expr {$curv + 1}]]
+set end_codes {0 31}
 
 proc tag {args} {
     return [string map {- m} [join $args _]]
@@ -67,7 +68,7 @@ for {set code 0} {$code < 32} {incr code} {
 set diode_wanted $wanted
 pangap::model::block_deck [path diode.sp] $header $curv 0 $control
 
-# stack runs: each stage at the fit points, fed from a copy of vbe; then noise and output resistance
+# stack runs: each stage at the fit points, fed from a copy of vbe; then noise, the capacitance on vbe and output resistance
 set control {}
 set wanted {}
 foreach celsius $fit_temperatures {
@@ -88,11 +89,13 @@ lappend control "set temp = $tnom" "op" \
     "noise v(vbe) vsupply dec 1 10 100k" "setplot previous" \
     {*}[show vbe_noise_low onoise_spectrum\[0\]] \
     {*}[show vbe_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
+    "alter iprobe acmag = 1" "ac lin 1 100k 100k" \
+    {*}[show cvbe imag(1/v(vbe))/(2*pi*100k)] "alter iprobe acmag = 0" \
     "noise v(out4) vin dec 1 10 100k" "setplot previous" \
     {*}[show stack_noise_low onoise_spectrum\[0\]] \
     {*}[show stack_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
     "alter iload dc = 1u" "op" {*}[show out4_loaded v(out4)]
-lappend wanted idd i1_noise out4_unloaded vbe_noise_low vbe_noise_high \
+lappend wanted idd i1_noise out4_unloaded vbe_noise_low vbe_noise_high cvbe \
     stack_noise_low stack_noise_high out4_loaded
 pangap::model::block_deck [path stack.sp] $header $curv 1 $control
 
@@ -123,8 +126,17 @@ set trimmed_control [list "set numdgt = 12" "alterparam slope=$trimmed_code" "al
     "noise v(vref) vsupply dec 1 10 100k" "setplot previous" \
     {*}[show noise_low onoise_spectrum\[0\]] \
     {*}[show noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
+set trimmed_wanted {vref_op noise_low noise_high}
+
+# noise at the end codes, where the vbe1 current is furthest from the fit
+foreach end_code $end_codes {
+    lappend trimmed_control "alterparam slope=$end_code" "alterparam curv=$curv" "reset" \
+        "set temp = $tnom" "op" "noise v(vref) vsupply dec 1 10 100k" "setplot previous" \
+        {*}[show noise_code$end_code onoise_spectrum\[length(onoise_spectrum)-1\]]
+    lappend trimmed_wanted noise_code$end_code
+}
 pangap::bench::deck [path trimmed.sp] "pangap model trimmed" $header [join $trimmed_control \n]
-set trimmed [checked {pangap::bench::run [path trimmed.sp] {vref_op noise_low noise_high}}]
+set trimmed [checked {pangap::bench::run [path trimmed.sp] $trimmed_wanted}]
 
 set stack [checked {pangap::bench::finish $stack_run $wanted}]
 checked {pangap::bench::finish $between_run {}}
@@ -193,6 +205,14 @@ foreach celsius $fit_temperatures {
 set vos [expr {[tcl::mathop::+ {*}$offsets]/[llength $offsets]}]
 
 lassign [checked {pangap::model::noise_split 10 [stack vbe_noise_low] 1e5 [stack vbe_noise_high]}] nw_vbe nf_vbe
+
+# the model shapes nw_vbe by the diode's conductance and cvbe, so take the level below that pole
+set cvbe [stack cvbe]
+if {$cvbe <= 0.0} {
+    fail "the capacitance on vbe is $cvbe F"
+}
+set gvbe [expr {[stack i1_noise]/($nf0*[pangap::model::thermal $tnom])}]
+set nw_vbe [expr {$nw_vbe*hypot(1.0, 2*acos(-1)*1e5*$cvbe/$gvbe)}]
 lassign [checked {pangap::model::noise_split 10 [stack stack_noise_low] 1e5 [stack stack_noise_high]}] nw_stack nf_stack
 set rout [expr {([stack out4_unloaded] - [stack out4_loaded])/1e-6}]
 
@@ -215,6 +235,7 @@ dict set parameters nw_vbe $nw_vbe
 dict set parameters nf_vbe $nf_vbe
 dict set parameters i1n [stack i1_noise]
 dict set parameters tn $tnom
+dict set parameters cvbe $cvbe
 dict set parameters idd [stack idd]
 
 set file [open [path model.params] w]
@@ -235,6 +256,12 @@ set model_control [list "alterparam slope=$trimmed_code" "alterparam curv=$curv"
     {*}[show noise_low onoise_spectrum\[0\]] \
     {*}[show noise_high onoise_spectrum\[length(onoise_spectrum)-1\]]]
 set model_wanted {noise_low noise_high}
+foreach end_code $end_codes {
+    lappend model_control "alterparam slope=$end_code" "alterparam curv=$curv" "reset" \
+        "set temp = $tnom" "noise v(vref) vsupply dec 1 10 100k" "setplot previous" \
+        {*}[show noise_code$end_code onoise_spectrum\[length(onoise_spectrum)-1\]]
+    lappend model_wanted noise_code$end_code
+}
 foreach {between trim} $between_codes {
     lappend model_control "alterparam slope=$between" "alterparam curv=$trim" "reset" \
         "dc temp $between_temperatures" "wrdata [path model_[tag $between $trim].txt] v(vref)"
@@ -289,7 +316,15 @@ puts [format "between_err_mv = %.4f" [expr {$between_error*1e3}]]
 puts "# largest difference between the fit points: $between_at"
 puts [format "noise_model_nv = %.3f" [expr {$noise_model*1e9}]]
 puts [format "noise_transistor_nv = %.3f" [expr {$noise_transistor*1e9}]]
-puts [format "noise_err_pct = %.2f" [expr {abs($noise_model/$noise_transistor - 1.0)*100}]]
+puts [format "noise_err_pct = %.2f" [expr {[checked {pangap::model::relative_difference $noise_model $noise_transistor}]*100}]]
+foreach end_code $end_codes {
+    set end_model [dict get $model noise_code$end_code]
+    set end_transistor [dict get $trimmed noise_code$end_code]
+    set end_error [checked {pangap::model::relative_difference $end_model $end_transistor}]
+    puts [format "noise_code${end_code}_model_nv = %.3f" [expr {$end_model*1e9}]]
+    puts [format "noise_code${end_code}_transistor_nv = %.3f" [expr {$end_transistor*1e9}]]
+    puts [format "noise_code${end_code}_err_pct = %.2f" [expr {$end_error*100}]]
+}
 puts [format "noise_10hz_model_nv = %.1f" [expr {[dict get $model noise_low]*1e9}]]
 puts [format "noise_10hz_transistor_nv = %.1f" [expr {[dict get $trimmed noise_low]*1e9}]]
 puts [format "rout_model_kohm = %.3f" [expr {$model_rout*1e-3}]]

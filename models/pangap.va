@@ -10,6 +10,7 @@ module pangap(vdd, vss, vref,
     electrical vdd, vss, vref;
     electrical trim_slope_4, trim_slope_3, trim_slope_2, trim_slope_1, trim_slope_0;
     electrical trim_curv_3, trim_curv_2, trim_curv_1, trim_curv_0;
+    electrical nvbe;
 
     // temperature
     parameter real tnom = 27 from (-`P_CELSIUS0:inf);      // C
@@ -64,6 +65,7 @@ module pangap(vdd, vss, vref,
     parameter real nf_vbe = 100e-9 from [0:inf);           // V/rtHz at 1 Hz
     parameter real i1n = 1e-6 from (0:inf);                // A
     parameter real tn = 27 from (-`P_CELSIUS0:inf);        // C
+    parameter real cvbe = 26e-12 from [0:inf);             // F
 
     // supply and trim inputs
     parameter real idd = 270e-6;                           // A
@@ -80,7 +82,7 @@ module pangap(vdd, vss, vref,
     real supply, t, t0, dt, vt, nf, isat;
     real slope0, slope1, slope2, slope3, slope4, curv0, curv1, curv2, curv3;
     real lnd, x, ip, iq, i1, vbe1, vstack, vtarget;
-    real nfn, vtn, shot;
+    real nfn, vtn, gvbe, gn;
 
     analog begin
         supply = V(vdd, vss);
@@ -124,16 +126,23 @@ module pangap(vdd, vss, vref,
         vtarget = vbe1 + vstack + vos;
 
         // output
-        I(vref, vss) <+ (V(vref, vss) - vtarget)/rout;
+        I(vref, vss) <+ (V(vref, vss) - vtarget - V(nvbe, vss))/rout;
+
+        // vbe1 noise node
+        // The white noise of vbe1 is a current that scales with i1, as shot noise does, into the
+        // diode's conductance and the capacitance on vbe. nvbe carries no bias, only this noise,
+        // and its pole moves with i1, so with the slope code.
+        nfn = nf0*(1 + tnf*(tn - tnom));
+        vtn = `P_K*(tn + `P_CELSIUS0)/`P_Q;
+        gn = i1n/(nfn*vtn);
+        gvbe = i1/(nf*vt);
+        I(nvbe, vss) <+ gvbe*V(nvbe, vss) + ddt(cvbe*V(nvbe, vss));
+        I(nvbe, vss) <+ white_noise(nw_vbe*nw_vbe*gn*gn*i1/i1n, "vbe");
 
         // output noise
         // Each source is a current through rout and gives its parameter's density as open-circuit
-        // voltage. The diode's shot noise is scaled from i1n and tn to the actual i1 and T.
-        nfn = nf0*(1 + tnf*(tn - tnom));
-        vtn = `P_K*(tn + `P_CELSIUS0)/`P_Q;
-        shot = (nf*vt*nf*vt/i1)/(nfn*vtn*nfn*vtn/i1n);
+        // voltage.
         I(vref, vss) <+ white_noise(nw_stack*nw_stack/(rout*rout), "stack");
-        I(vref, vss) <+ white_noise(nw_vbe*nw_vbe*shot/(rout*rout), "vbe");
         I(vref, vss) <+ flicker_noise(nf_stack*nf_stack/(rout*rout), 1, "stack_flicker");
         I(vref, vss) <+ flicker_noise(nf_vbe*nf_vbe/(rout*rout), 1, "vbe_flicker");
 

@@ -119,6 +119,16 @@ proc pangap::model::smallest {values} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+# difference of a value from its reference, as a share of the reference
+proc pangap::model::relative_difference {value reference} {
+    set value [number value $value]
+    set reference [number reference $reference]
+    if {$reference <= 0.0} {
+        throw {PANGAP MODEL} "reference $reference is not positive"
+    }
+    return [expr {abs($value/$reference - 1.0)}]
+}
+
 # fits
 
 # a + b*(t - center) + c*(t - center)^2 through three points
@@ -310,6 +320,7 @@ proc pangap::model::block_deck {path header curv stack control} {
     puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1"
     puts $out "cwire_vbp vbp 0 20f\ncwire_vbps vbps 0 40f\ncwire_vbpc vbpc 0 50f\ncwire_vbq vbq 0 30f"
     puts $out "cwire_vbqc vbqc 0 30f\ncwire_vbr vbr 0 20f\ncwire_preset_n preset_n 0 20f\ncwire_vbe vbe 0 15f"
+    puts $out "iprobe 0 vbe dc 0 ac 0"
     if {$stack} {
         puts $out "ecopy copy 0 vbe 0 1"
         puts $out "vin in copy 0 ac 0"

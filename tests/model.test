@@ -142,6 +142,30 @@ test steps-garbled {a table value that is not a number} -body {
     pangap::model::steps {1.0 x 1.2}
 } -returnCodes error -result {table value is not a finite number: "x"}
 
+# relative differences
+
+test relative-known {a value below and a value above the reference, both by 8 %} -body {
+    list [format %.6f [pangap::model::relative_difference 46.0 50.0]] \
+        [format %.6f [pangap::model::relative_difference 54.0 50.0]]
+} -result {0.080000 0.080000}
+
+test relative-order {the reference is the second value} -body {
+    list [format %.6f [pangap::model::relative_difference 50.0 40.0]] \
+        [format %.6f [pangap::model::relative_difference 40.0 50.0]]
+} -result {0.250000 0.200000}
+
+test relative-missing {an empty value} -body {
+    pangap::model::relative_difference {} 50.0
+} -returnCodes error -result {value is not a finite number: ""}
+
+test relative-garbled {a reference that is not a number} -body {
+    pangap::model::relative_difference 46.0 46nV
+} -returnCodes error -result {reference is not a finite number: "46nV"}
+
+test relative-zero {a reference of zero} -body {
+    pangap::model::relative_difference 46.0 0
+} -returnCodes error -result {reference 0.0 is not positive}
+
 # simulator output
 
 test curve-read {a wrdata curve} -body {
