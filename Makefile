@@ -98,12 +98,12 @@ crossings: netlists layout
 	  status=$$?; cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; \
 	  tail -n 1 build/crossings.log; exit $$status
 
-# long mismatch runs on the schematic stages, recorded in the design notes
-mismatch-trim: netlists
-	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --schematic --samples 200 -j $(JOBS) --out build/mismatch/trim
+# long mismatch runs on the extracted stages, recorded in the design notes
+mismatch-trim: netlists layout
+	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --samples 200 -j $(JOBS) --out build/mismatch/trim
 
-mismatch-startup: netlists
-	signoff sim records/pangap_startup_mismatch.toml startup --corner ss_m40c_3v0 --schematic --samples 30 -j $(JOBS) \
+mismatch-startup: netlists layout
+	signoff sim records/pangap_startup_mismatch.toml startup --corner ss_m40c_3v0 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup
 
 # long records with the model, written to doc/records.md

@@ -2,6 +2,7 @@ pangap noise bench: output noise at the design codes and at the lowest slope cod
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
+.include benches/options.spice
 
 vsupply supply 0 {vdd} ac 0
 rsupply supply vdd 10

@@ -2,7 +2,7 @@ pangap op bench: power-up transient, then the settled operating point
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4
+.include benches/options.spice
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

@@ -2,6 +2,7 @@ pangap psrr bench: small-signal supply rejection at the design codes and at the 
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
+.include benches/options.spice
 
 vsupply supply 0 {vdd} ac 1
 rsupply supply vdd 10

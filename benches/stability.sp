@@ -1,6 +1,7 @@
 pangap stability bench: loop gain at each joint of pangap_core by voltage injection
 .include netlist/pangap_core.spice
 .include benches/fixture.spice
+.include benches/options.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10

@@ -14,7 +14,7 @@ proc pangap::bench::deck {path title header control} {
     foreach line $header {
         puts $out $line
     }
-    foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice} {
+    foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice benches/options.spice} {
         puts $out ".include [file join $root $file]"
     }
     puts $out "vsupply vdd 0 {vdd} ac 0"

@@ -308,9 +308,11 @@ proc pangap::model::pin_lines {} {
 
 # bias cells and vbe1 as in pangap_core; with stack, the four stages fed from a copy of vbe
 proc pangap::model::block_deck {path header curv stack control} {
+    variable root
     set out [open $path w]
     puts $out "pangap model blocks"
     puts $out [join $header \n]
+    puts $out ".include [file join $root benches options.spice]"
     puts $out ".param curv=$curv"
     puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out [join [pin_lines] \n]
@@ -341,6 +343,7 @@ proc pangap::model::model_deck {path header osdi parameters control} {
     puts $out "pangap model"
     puts $out [join $header \n]
     puts $out ".include [file join $root benches fixture.spice]"
+    puts $out ".include [file join $root benches options.spice]"
     puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out "ndut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0"
     puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap_fit"

@@ -10,6 +10,7 @@ cd $folder
 set deck [open resistors.sp w]
 puts $deck "pangap resistor check"
 puts $deck [join $header \n]
+puts $deck ".include [file join $root benches options.spice]"
 puts $deck {vhigh high 0 dc 1 ac 0
 xhigh high 0 0 rhigh w=2u l=19.6u m=1 b=0
 vppd ppd 0 dc 1
