@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. A reading of the whole circuit at transistor level (netlists, benches and the start-up waveforms of its sign-off run) added DR13 to DR17, and a reading of the changed plan added DR18 to DR21. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
+The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. A reading of the whole circuit at transistor level (netlists, benches and the start-up waveforms of its sign-off run) added DR13 to DR17, and a reading of the changed plan added DR18 to DR21. A reading of the drawn stage, the model and the datasheet, with supply dips simulated at ss_m40c_3v0, added DR22 to DR27. DR26 belongs to the ready pin, which is not built yet. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
 
 .. list-table::
    :header-rows: 1
@@ -138,4 +138,40 @@ The plan was reviewed before design work by reading the requirements and the arc
      - medium
      - make signoff, which .ci/run calls, runs signoff run on every configuration in signoff/.
      - .ci/run
+     - yes
+   * - DR22
+     - The layout build succeeded when the Magic script stopped early. With PYTHON_EXE unset the script stopped right after gds write, so the GDS had no EXTBlock or nSD marks, the extraction lost RB and R1, and every bench of the whole circuit ran a broken stage (VREF 2.4 to 3.0 V, noise and psrr stopped, one startup run took 22 minutes) while make layout exited 0.
+     - high
+     - make layout fails on any error in Magic's log and on a GDS without the marks written after gds write (layout/marks.py), and removes the GDS. .ci/run checks that PYTHON_EXE is set and has the klayout module, as it checks PDK_ROOT.
+     - tests/layout.test: the build in a copy of the tree with PYTHON_EXE unset and with a Tcl error after gds write, each expected to fail; a GDS with its EXTBlock mark removed
+     - yes
+   * - DR23
+     - The datasheet's minimum and maximum covered the three sign-off corners while its header states the whole supply and temperature range. The recorded crossings gave higher noise (53.6 nV/rtHz at ss, 85 C, 3.0 V), lower PSRR and phase margin, and about 470 uA at ff, 85 C, 3.0 V with bcs passives, and no maximum supply current was given.
+     - medium
+     - Minimum and maximum over the sign-off corners and the recorded crossings, each with its source, and a maximum supply current.
+     - reading the datasheet against the recorded crossings in the design notes
+     - yes
+   * - DR24
+     - model_noise compared the model at its own fit point (slope code 16, 27 C), so a model that scaled the VBE1 noise wrongly with the code passed. It did: the model scaled the VBE1 noise as 1/I1 with no pole, and read 15.6 % high at code 0.
+     - medium
+     - The VBE1 noise in the model is a current that scales with I1 into the diode's conductance and the capacitance on vbe, so its pole moves with the code. The capacitance is measured by the model bench.
+     - model bench rows model_noise_code0 and model_noise_code31, each within 10 % at 100 kHz
+     - yes
+   * - DR25
+     - The recorded crossings and the 200-sample mismatch runs predated the last change of the DAC widths and ran on the schematic stages.
+     - low
+     - Both run again on the extracted stages with the present circuit and recorded.
+     - make crossings, make mismatch-trim and make mismatch-startup, recorded in the design notes
+     - yes
+   * - DR26
+     - The preset timer does not re-arm on a supply dip. A dip to 1.0 V for 30 us at ss_m40c_3v0, -40 C leaves the timer node at most 1.15 V and preset_n high, so a ready flag taken from the timer alone would stay high while VREF is wrong.
+     - medium
+     - ready combines the timer's release with a live check of the bias.
+     - the enable bench's largest VREF error while ready is high; pangap has no ready pin yet, so this bench does not exist
+     - no
+   * - DR27
+     - Two transients stopped at crossings that the specification allows: the op and startup decks at ff, 85 C, 3.0 V with bcs passives at 11.9 us in the PTAT core's Q1, and the 1 ms ramp at tt, -40 C, 3.0 V with bcs resistors and wcs capacitors and HBT at 471 us in Q8a, each with "timestep too small" while every node moved smoothly.
+     - medium
+     - Every deck includes benches/options.spice, which sets trtol = 1 beside method = gear and reltol = 1e-4. Both crossings are in the crossing run, the 1 ms ramp with its own row.
+     - make crossings, recorded in the design notes
      - yes

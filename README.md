@@ -35,15 +35,15 @@ Every figure below comes from one run of `make signoff` on this version, which g
 | phase margin of each buffer loop | at least 45 deg | 90.5 deg | ff_85c_3v6 | met, stages extracted |
 | model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.034 mV | tt_27c_3v3 | met, model against stages extracted |
 
-The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.5 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds four rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' (0.1 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.281 to 2.298 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its ΔVBE at 27 C and buffer offset on the extraction at each corner. Two planted faults are caught: a PTAT core resistor labelled to ground (row noise_operating_point) and two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model).
+The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.5 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.27 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.281 to 2.298 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. Two planted faults are caught: a PTAT core resistor labelled to ground (row noise_operating_point) and two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model).
 
-signoff/pending, which CI prints, holds one item, rules_own. The specification asks for the project's own measurement of two kit rules (LU.b and the space beside wide metal). It is not written, because it would repeat a check that the sign-off command makes: signoff's drc runs the kit's KLayout deck, which holds both rules, and the drawn stage passes it with zero errors.
+Every row of the specification is met. signoff/pending, which CI prints, holds one item of the project's own, ready_dip: the design review found that the preset timer does not re-arm on a supply dip (DR26), which matters for the ready pin of the architecture. That pin and the bench that covers DR26 are not built yet. The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
 
-The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them. Both were run before the last change of the DAC widths (design notes, VBE1 DAC margins). The long records made with the model are in doc/records.md.
+The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them, on the present circuit with the stages extracted. The long records made with the model are in doc/records.md.
 
 ## Model
 
-models/pangap.va is a Verilog-A model of the whole macro for OpenVAF, with the pins of the subcircuit pangap. It gives VREF as VBE1 + Σ stage_k + V_os, where VBE1 = NF(T)·VT·ln(I1/IS(T)) follows the diode law of the npn13G2 card with NF(T) = NF0·(1 + TNF·(T - TNOM)), I1 = D(trim_slope)·[(1 - x)·I_PTAT(T) + x·I_IPTAT(T)] with x = trim_curv/32, and each stage is a quadratic in temperature. VREF is driven through the output resistance of the last stage (about 6.8 kΩ), and the output carries white and 1/f noise, the VBE1 part scaled with I1. The trim pins are read against half of vdd. The model has no start-up and no supply dependence, and its noise has no pole other than that of its output resistance with the load, so start-up, PSRR and noise above 100 kHz are the transistors' figures in the datasheet, not the model's.
+models/pangap.va is a Verilog-A model of the whole macro for OpenVAF, with the pins of the subcircuit pangap. It gives VREF as VBE1 + Σ stage_k + V_os, where VBE1 = NF(T)·VT·ln(I1/IS(T)) follows the diode law of the npn13G2 card with NF(T) = NF0·(1 + TNF·(T - TNOM)), I1 = D(trim_slope)·[(1 - x)·I_PTAT(T) + x·I_IPTAT(T)] with x = trim_curv/32, and each stage is a quadratic in temperature. VREF is driven through the output resistance of the last stage (about 6.8 kΩ), and the output carries white and 1/f noise. The trim pins are read against half of vdd. The VBE1 part of the noise is a current that scales with I1 into the diode's conductance and the capacitance on vbe, so its pole moves with the slope code as in the circuit. The model has no start-up and no supply dependence, and its stack noise has no pole other than that of its output resistance with the load, so start-up, PSRR and noise above 100 kHz are the transistors' figures in the datasheet, not the model's.
 
 Its parameters are not typed in anywhere. The model bench (benches/model.tcl) fits them at the corner of its run from block runs of the bias cells, VBE1 and the four extracted stages, compiles the model with openvaf, and compares it with the transistors. A sign-off run leaves the fitted parameters in build/signoff/pangap/spec/model/tt_27c_3v3/model.params, one `name value` a line. For a system simulation, compile the model and put those values on the model line:
 
@@ -93,9 +93,9 @@ make test       # tests of the product Tcl
 
 `make signoff` runs signoff/pangap.toml (the whole circuit, kind models) and signoff/pangap_dvbe.toml (the drawn summing stage, kind analog) and leaves each log in build/signoff-NAME.log. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml): slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, and ss at 85 C and 3.0 V, where the noise has the least margin. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with the schematic stages. `make records` writes doc/records.md with the model (section Model above), and `make plots` redraws the datasheet curves from the last `make signoff` (section Curves). `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
+While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml), with the summing stages extracted: slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, ss at 85 C and 3.0 V, where the noise has the least margin, and tt at -40 C and 3.0 V with bcs resistors against wcs capacitors and HBT. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with the stages extracted. `make records` writes doc/records.md with the model (section Model above), and `make plots` redraws the datasheet curves from the last `make signoff` (section Curves). `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
-The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
+The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. The build needs PYTHON_EXE (KLayout's Python), fails on any error in Magic's log and on a GDS without the EXTBlock and nSD marks that the script adds after `gds write`, and then removes the GDS. `make rules` prints the project's own measurement of LU.b and of the space beside wide lines (layout/rules.py) on the built GDS. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
 
 ## Curves
 
@@ -117,9 +117,9 @@ Each title names the netlists behind the curves and the run that made them. The 
 | folder | holds |
 |---|---|
 | cells/ | the xschem schematics and symbols of the leaf cells |
-| layout/ | the Magic script that draws pangap_dvbe, and the script that plots it |
+| layout/ | the Magic script that draws pangap_dvbe, the check of its marks, the project's measurement of two kit rules, and the plot script |
 | netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
-| benches/ | the ngspice decks and Tcl command benches of the sign-off configuration |
+| benches/ | the ngspice decks and Tcl command benches of the sign-off configurations, and the simulator options that every deck includes |
 | tcl/ | the trim procedure, the design constants, the noise-share measurement, the model fit and the bench helpers |
 | models/ | the Verilog-A model of the macro |
 | tools/ | the characterisation and resistor runs, the datasheet plots and the long records |

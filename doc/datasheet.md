@@ -1,33 +1,46 @@
 # pangap: low-noise bandgap reference, IHP SG13G2
 
-pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.27 mA.
+pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.27 mA at the typical corner and at most 0.48 mA.
 
 ## Electrical characteristics
 
-vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by the trim procedure, VREF loaded with 2 pF, unless stated. Minimum and maximum are the extremes over the sign-off corners tt_27c_3v3, ss_m40c_3v0 (ss MOS, wcs resistors, capacitors and HBT, 3.0 V, -40 C) and ff_85c_3v6 (ff MOS, bcs passives and HBT, 3.6 V, 85 C), or over the 30-sample mismatch run at tt_27c_3v3 where stated. Typical is tt_27c_3v3.
+vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by the trim procedure, VREF loaded with 2 pF, unless stated. Minimum and maximum are the extremes over the three sign-off corners and the six crossings of those corners, or over the 30-sample mismatch run at tt_27c_3v3 where stated. Typical is tt_27c_3v3.
 
-Every figure is from `make signoff` (signoff run of signoff/pangap.toml) on this version, with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics, unless the source column says otherwise.
+| corner | MOS | resistors | capacitors | HBT | vdd | T |
+|---|---|---|---|---|---|---|
+| tt_27c_3v3 | tt | typical | typical | typical | 3.3 V | 27 C |
+| ss_m40c_3v0 | ss | wcs | wcs | wcs | 3.0 V | -40 C |
+| ff_85c_3v6 | ff | bcs | bcs | bcs | 3.6 V | 85 C |
+| crossings | ss | wcs | wcs | wcs | 3.6 V | -40 C |
+| | ff | bcs | bcs | bcs | 3.0 V | 85 C |
+| | ss | bcs | bcs | bcs | 3.0 V | -40 C |
+| | ff | wcs | wcs | wcs | 3.6 V | 85 C |
+| | ss | wcs | wcs | wcs | 3.0 V | 85 C |
+| | tt | bcs | wcs | wcs | 3.0 V | -40 C |
+
+The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this version, both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VREF, design codes | trim_slope 16, at the corner's temperature | 1.043 | 1.043 | 1.046 | V | op bench, every corner |
+| VREF, design codes | trim_slope 16, at the corner's temperature | 1.042 | 1.043 | 1.055 | V | op bench; min at ss, -40 C, 3.0 V, bcs; max at tt, -40 C, 3.0 V, bcs resistors (crossings) |
 | VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0404 | 1.0430 | 1.0467 | V | trim bench, mismatch run |
 | VREF spread after trim | sigma/mean, 30 samples | | | 0.146 | % | trim bench, mismatch run |
-| box temperature coefficient after trim | -40 to 85 C | | 2.3 | 6.8 | ppm/C | trim bench, every corner |
+| box temperature coefficient after trim | -40 to 85 C | | 2.3 | 7.4 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings) |
 | the same over mismatch | 30 samples at tt_27c_3v3 | | | 7.5 | ppm/C | trim bench, mismatch run |
-| output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 47.1 | nV/rtHz | noise bench, every corner |
-| integrated output noise | 10 Hz to 100 kHz | | 18.9 | 19.2 | µVrms | noise bench, every corner |
-| PSRR | DC, slope codes 16 and 0 | 64.3 | 66.3 | | dB | psrr bench, every corner |
-| PSRR | 10 kHz, slope codes 16 and 0 | 57.9 | 58.2 | | dB | psrr bench, every corner |
-| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 7.1 | 9.1 | µs | startup bench, every corner |
-| the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner |
-| supply current | after start-up | | 269 | | µA | op bench, tt_27c_3v3 |
-| output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run; ss and ff from `make records` |
+| output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 53.5 | nV/rtHz | noise bench; max at ss, 85 C, 3.0 V (crossings) |
+| integrated output noise | 10 Hz to 100 kHz | | 18.9 | 22.0 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
+| PSRR | DC, slope codes 16 and 0 | 62.9 | 66.3 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
+| PSRR | 10 kHz, slope codes 16 and 0 | 57.1 | 58.2 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
+| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 7.1 | 9.2 | µs | startup bench; max at ss, -40 C, 3.6 V (crossings) |
+| the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner and crossing |
+| supply current | after start-up | 151 | 269 | 479 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
+| output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run, tt_27c_3v3; ss and ff from `make records` |
 | slope trim step | 27 C, neighbouring codes | 2.281 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.281 to 2.298) |
 | slope trim range about code 16 | 27 C, codes 0 and 31 | -36.7 | | +34.4 | mV | model bench, VBE1 block run, tt_27c_3v3 |
 | sum of the four ΔVBE stages | 27 C | | 444.1 | | mV | op bench, tt_27c_3v3 |
-| phase margin of the four stage buffers | | 90.5 | | | deg | stability bench, every corner |
+| phase margin of the four stage buffers | | 86.6 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
 | model against transistors | VREF, -40 to 85 C, trimmed code | | 0.034 | | mV | model bench, tt_27c_3v3 |
+| model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.11 to 0.27 | | % | model bench, tt_27c_3v3 |
 
 The limits that the specification sets on these figures are given in the README's results table.
 
@@ -45,7 +58,7 @@ Each trim input drives MOS gates only (switches and inverters), so it draws no c
 
 ## Output
 
-The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches; each stage buffer has a phase margin of at least 90.5 degrees.
+The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches; each stage buffer has a phase margin of at least 86.6 degrees over the corners and crossings.
 
 ## Trim
 
@@ -68,9 +81,9 @@ Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to
 
 ## Start-up and supply
 
-The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.1 µs of the end of the ramp at every corner and at both temperature ends (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. The startup bench covers ramps from 0 V to the corner's supply only; brown-out and supply steps are not simulated.
+The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.2 µs of the end of the ramp at every corner and crossing and at both temperature ends of each sign-off corner (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. The startup bench covers ramps from 0 V to the corner's supply only; brown-out and supply steps are not simulated.
 
-Supply rejection is at least 64.3 dB at DC and 57.9 dB at 10 kHz over the corners, at slope codes 16 and 0.
+Supply rejection is at least 62.9 dB at DC and 57.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
 
 ## Curves
 
@@ -103,4 +116,4 @@ The four summing stages are drawn (layout/pangap_dvbe.tcl, Magic). One stage mea
 
 ## Model
 
-models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.034 mV over -40 to 85 C at the trimmed code, within 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.1 % in noise at 100 kHz. It has no start-up and no supply dependence. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.
+models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.034 mV over -40 to 85 C at the trimmed code, within 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.3 % in noise at 100 kHz at slope codes 16, 0 and 31. The VBE1 part of its noise has the pole of the diode's conductance with the capacitance on vbe, which moves with the slope code. It has no start-up and no supply dependence. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.

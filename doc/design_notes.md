@@ -92,6 +92,16 @@ Four problems were met while drawing it:
 
 The extraction carries 1.70 pF of wiring capacitance (figure pangap_dvbe.wiring_fF of `signoff run signoff/pangap_dvbe.toml`). It renumbers the eight Q8 instances, while Q1 keeps its name, so the stage bench probes Q1 alone. With all four stages extracted the op bench at tt gave VREF 1.0427 V against 1.0428 V on the schematic, before the filter presets were added.
 
+## Layout build that passed a broken stage
+
+Magic stops a script at its first Tcl error but still exits 0, and the layout script writes the GDS before it adds the EXTBlock and nSD marks with KLayout's Python. With PYTHON_EXE unset the script stopped at that step, `make layout` tested only that the GDS existed and passed, and the extraction then had no RB and no R1. Every bench of the whole circuit ran a stage without its sink bias and with a floating Miller network (VREF 2.4 to 3.0 V, noise and psrr stopped with "timestep too small", one startup run took 22 minutes). The build now fails on any line of Magic's log that reports an error and on a GDS without both marks (layout/marks.py), and removes the GDS in either case. .ci/run checks that PYTHON_EXE is set and imports klayout.db. tests/layout.test builds the stage in a copy of the tree with PYTHON_EXE unset and with a Tcl error placed after `gds write`, and both builds fail.
+
+## Kit rules measured by the project
+
+layout/rules.py measures two of the kit's rules on a drawn GDS with KLayout's Python, beside the kit's deck that signoff's drc runs. For LU.b it grows the substrate ties (pSD active outside an NWell) by round growth and searches the smallest growth that covers every N+ area outside an NWell (active without pSD, leaving out the npn13G2 areas under nSD:block), which is the largest distance from any part of an N+ area to a tie. For the space beside wide lines it takes the parts of each metal wider than the class's width and measures, without shielding, the least distance to any other metal of the same layer over a parallel run above the class's run. A class with no wide line prints its count and no space.
+
+The kit's deck was run on the test layouts of tests/rules.test (run_drc.py in the kit's KLayout folder, one case at a time). It passed four layouts that break the rules as the specification words them: two 1 µm wide Metal1 lines 0.2 µm apart over 20 µm, two 12 µm wide Metal2 lines 0.4 µm apart over 20 µm, a 0.2 µm notch beside a wide Metal1 leg, and an N+ area whose far end lies 21 µm from its tie. The deck measures a wide line against its own metal with shielding on, so the metal's own edges hide a neighbour that is itself wide, and it flags an N+ area only where no part of it lies within 20 µm of a tie. It does flag a narrow neighbour (Metal1 at 0.21 µm, Metal2 at 0.23 µm over 1.1 µm, TopMetal2 at 4 µm). The first version of rules.py made the same error as the deck and read 0.5 and 1.78 µm on the stage instead of 0.28 and 0.6 µm. On the drawn stage every figure meets its limit, so the deck and the project's rows do not disagree there. The 0.6 µm between the Metal5 bottom plates of the Miller capacitors is exactly the limit for lines wider than 10 µm.
+
 ## Trim curvature and the centre code
 
 `make characterise` sweeps each trim_curv code at tt from -40 to 85 C at slope code 16 and predicts the other slope codes by adding NF(T) VT(T) ln D from the DAC table. The first run, at trim_curv 10, put the zero-TC point at code 12 with 27.7 ppm/C at code 16, and the lowest box over all trim_curv codes at trim_curv 12, code 14 (1.1 ppm/C). The design trim_curv was set to 12, and code 16 was centred there by scaling the VBE1 mirror output MN2 (and MN2B with it) by D(14)/D(16) = 0.841, from 41.52 µm to 34.92 µm. After the later changes to the bias cells the run gives the table below, with the design value at code 16.
@@ -118,33 +128,62 @@ The range is -36.7 mV at code 0 and +34.4 mV at code 31 at 27 C. A step of at mo
 
 ## Verilog-A model
 
-models/pangap.va computes VREF as VBE1 + Σ stage_k + V_os, with VBE1 = NF(T)·VT·ln(I1/IS(T)) and I1 = D·[(1 - x)·I_PTAT + x·I_IPTAT], and drives vref through its output resistance. The model bench (benches/model.tcl) fits it at the corner of the run from two block runs on the sign-off netlists, so the extracted stages enter the fit. The diode run holds the bias cells and pangap_vbe1 alone and measures VBE1 and the diode current at slope codes 0, 16 and 31 and trim_curv 0, 12 and 15 at -40, 27 and 85 C, and at every slope code at 27 C. NF0 and TNF come from the slope of VBE1 against ln I1 at each temperature, IS0, XTI and EG from a least-squares fit of ln IS over all points, the PTAT and IPTAT shares from trim_curv 0 and 15, and the bit weights from the single-bit codes. The stack run feeds the four stages from an ideal copy of vbe and measures each stage's out - k (the stage term, fitted as a quadratic through the three temperatures) and k - in (the buffer offsets, V_os), the white and 1/f noise of VBE1 and of the stack at 10 Hz and 100 kHz (the stack fed from a quiet source), and the output resistance from a 1 µA load step.
+models/pangap.va computes VREF as VBE1 + Σ stage_k + V_os, with VBE1 = NF(T)·VT·ln(I1/IS(T)) and I1 = D·[(1 - x)·I_PTAT + x·I_IPTAT], and drives vref through its output resistance. The model bench (benches/model.tcl) fits it at the corner of the run from two block runs on the sign-off netlists, so the extracted stages enter the fit. The diode run holds the bias cells and pangap_vbe1 alone and measures VBE1 and the diode current at slope codes 0, 16 and 31 and trim_curv 0, 12 and 15 at -40, 27 and 85 C, and at every slope code at 27 C. NF0 and TNF come from the slope of VBE1 against ln I1 at each temperature, IS0, XTI and EG from a least-squares fit of ln IS over all points, the PTAT and IPTAT shares from trim_curv 0 and 15, and the bit weights from the single-bit codes. The stack run feeds the four stages from an ideal copy of vbe and measures each stage's out - k (the stage term, fitted as a quadratic through the three temperatures) and k - in (the buffer offsets, V_os), the white and 1/f noise of VBE1 and of the stack at 10 Hz and 100 kHz (the stack fed from a quiet source), the capacitance on vbe, and the output resistance from a 1 µA load step.
 
 Fitted at tt_27c_3v3, NF0 is 1.0234 and TNF 167.5 ppm/K against 1.018 and 150 ppm/K in the card. The fit absorbs self-heating and the difference between VBIC's temperature law and the model's in XTI (5.85) and EG (0.967 V), which are therefore not the card's. The largest difference from the transistors at the trimmed code over -40 to 85 C is 0.034 mV, and 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures. The model's noise at 100 kHz is 0.1 % from the transistors' (46.2 nV/rtHz), because VBE1 and the stack add in power as the architecture assumes. At 10 Hz the model reads 4.5 % low (1178 against 1233 nV/rtHz), which the 1/f fit through two frequencies allows.
 
 Three faults were found while building the bench, none in the circuit: ngspice numbers its plots with one counter for every analysis, so the noise spectra are read with `setplot previous` rather than by plot name; stdout and stderr written to one file interleave, so ngspice's notes broke printed values and the two now go to separate files; and `echo` prints six digits, too coarse for 2 mV steps on 1 V, so every value is printed with `print` at twelve digits.
 
+## Model noise at other slope codes
+
+The row model_noise compared the model with the transistors only at the trimmed code, slope code 16 at 27 C, where the noise is fitted, so it could not see a wrong law in the code. The model bench now compares the noise at 100 kHz at slope codes 0 and 31 as well (rows model_noise_code0 and model_noise_code31, at most 10 %). The first comparison read 15.6 % high at code 0. The model scaled the VBE1 noise density as 1/I1, but the vbe node carries 25.9 pF, which with the diode's conductance I1/(NF·VT) makes a pole near 189 kHz at code 16, 47 kHz at code 0 and 693 kHz at code 31. In the transistors the diode's own noise at 100 kHz is therefore 14.2 nV/rtHz at code 0, 14.7 at code 16 and 8.6 at code 31, and the model had given twice the code-16 value at code 0.
+
+| attempt | change | error at code 16, 0 and 31 |
+|---|---|---|
+| 1 | a part of the VBE1 noise held constant with the code, the ideal diode shot noise scaled | not simulated: the ideal shot noise (16.6 nV/rtHz) already exceeds the measured 15.2 nV/rtHz, so the constant part would be negative, and with it clamped to zero code 0 reads 19 % high |
+| 2 | the VBE1 white noise as a current scaled with I1 into an internal node of the diode's conductance and the capacitance on vbe, at the level measured at 100 kHz | 1.07 %, 1.01 %, 0.17 % |
+| 3 | the same, with the fitted level referred back below the pole | 0.11 %, 0.11 %, 0.27 % |
+
+The third is the present model (model bench, tt_27c_3v3, before the change of simulator options below). The stack run measures the capacitance on vbe through an idle probe (parameter cvbe). It runs the stages from a copy of vbe, so stage 1's input capacitance is left out of cvbe, which is small against 26 pF. The internal node carries no bias, so no DC figure of the model moved.
+
+## Simulator options for every crossing
+
+Two transients stopped with "timestep too small" at crossings that the specification's ranges allow, while every node moved smoothly: the op and startup decks at ff, 85 C, 3.0 V with bcs passives at 11.9 µs in the PTAT core's Q1, and the startup deck on the 1 ms ramp at tt, -40 C, 3.0 V with bcs resistors and wcs capacitors and HBT at 471 µs in Q8a. Both decks had method = gear and reltol = 1e-4, and the other decks had no options. Each failing deck was run again, with the summing stages extracted, under three changes.
+
+| options added | op, ff, 85 C, 3.0 V, bcs | startup, 10 µs ramp, same crossing | startup, 1 ms ramp, tt, -40 C, 3.0 V, bcs resistors |
+|---|---|---|---|
+| none | stops at 11.9 µs | stops at 11.9 µs | stops at 471 µs |
+| trtol = 1 | 47 s, VREF 1.04341 V | 68 s, settle 6.06 µs | 637 s, settle 0 |
+| chgtol = 1e-16 | 46 s, VREF 1.04341 V | 67 s, settle 6.05 µs | 632 s, settle 0 |
+| method = trap in place of gear | 36 s, VREF 1.04341 V | not run | 575 s, settle 0 |
+
+Both gear variants carry both crossings. On the startup bench at tt_27c_3v3, trtol = 1 cost less than chgtol = 1e-16 (10 µs ramp: 127 and 64 s against 87 and 55 s with no change, where chgtol took 148 and 74 s; 1 ms ramp: 647 and 436 s against 607 and 433 s), so every deck now includes benches/options.spice with method = gear, reltol = 1e-4 and trtol = 1. trap was not taken, because the gear method was chosen earlier against the SG13G2 MOS stalls.
+
+To see how far the change moved the figures, every bench of signoff/pangap.toml except the mismatch samples was run at the three sign-off corners with the old options (`signoff sim` on the commit before the change, `--samples 0`) and compared with `make signoff` on the new options. Every figure of noise, PSRR, stability, the trim bench, the op bench and the model bench agreed to the printed digits. Only the start-up transients moved: settle by at most 0.06 µs (7.11 to 7.05 µs at tt, -40 C), and the preset release current at tt, -40 C by 3.6 % of its own value (1.02e-6 to 0.99e-6 % of the VBE1 current). The stage bench of signoff/pangap_dvbe.toml was not part of the comparison.
+
 ## Corner crossings
 
-`make crossings` runs every bench once at five crossings of the sign-off corners (records/pangap_crossings.toml) with the schematic stages, to keep the run short. Each row runs at the crossing's own temperature and supply, settling after the 10 µs ramp only, and the collector-emitter row at the crossing's supply. The 1 ms ramp, the mismatch run, and the rows specified at tt alone are left out. The first run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit, and its verdict is SIGNOFF PASS.
+`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml) with the four summing stages extracted. Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit and options, and its verdict is SIGNOFF PASS.
 
-| row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs |
-|---|---|---|---|---|---|---|
-| noise at 100 kHz (nV/rtHz) | at most 60 | 46.9 | 44.3 | 39.1 | 52.6 | 53.6 |
-| integrated noise (µVrms) | at most 40 | 18.0 | 19.3 | 15.8 | 21.4 | 22.0 |
-| box after trim (ppm/C) | at most 30 | 7.3 | 3.1 | 5.0 | 0.8 | 6.7 |
-| trim code | 0 to 31, no flag | 16 | 15 | 15 | 15 | 16 |
-| PSRR at DC (dB) | at least 55 | 68.9 | 62.9 | 65.4 | 64.6 | 64.5 |
-| PSRR at 10 kHz (dB) | at least 40 | 58.8 | 59.2 | 60.0 | 57.7 | 58.0 |
-| settling after a 10 µs ramp (µs) | at most 20 | 9.2 | 6.0 | 5.1 | 7.0 | 8.0 |
-| VREF (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.047 |
-| highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 |
-| least phase margin (deg) | at least 45 | 95.9 | 90.6 | 87.0 | 92.6 | 91.4 |
-| ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 |
-| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 |
-| stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.701 | 0.511 | 0.511 |
+| row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs | tt, -40 C, 3.0 V, bcs res, wcs cap and HBT |
+|---|---|---|---|---|---|---|---|
+| noise at 100 kHz (nV/rtHz) | at most 60 | 46.8 | 44.1 | 39.0 | 52.5 | 53.5 | 38.0 |
+| integrated noise (µVrms) | at most 40 | 18.0 | 19.2 | 15.8 | 21.3 | 22.0 | 15.5 |
+| box after trim (ppm/C) | at most 30 | 7.4 | 3.1 | 5.0 | 0.8 | 6.8 | 1.9 |
+| trim code | 0 to 31, no flag | 16 | 15 | 15 | 15 | 16 | 7 |
+| PSRR at DC (dB) | at least 55 | 68.9 | 62.9 | 65.4 | 64.6 | 64.5 | 64.8 |
+| PSRR at 10 kHz (dB) | at least 40 | 58.1 | 58.4 | 59.2 | 57.1 | 57.4 | 58.9 |
+| settling after a 10 µs ramp (µs) | at most 20 | 9.2 | 6.1 | 5.1 | 7.0 | 8.0 | 5.7 |
+| settling after a 1 ms ramp (µs) | at most 20 | 0 | 0 | 0 | 0 | 0 | 0 |
+| VREF at the design codes (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.047 | 1.055 |
+| supply current (µA) | none | 154 | 474 | 241 | 294 | 289 | 243 |
+| highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 | 0.83 |
+| least phase margin (deg) | at least 45 | 96.8 | 90.5 | 86.6 | 95.5 | 95.2 | 91.5 |
+| ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 | 0.73 |
+| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 | 152.3 |
+| stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.702 | 0.511 | 0.511 | 0.712 |
 
-Every row is met at every crossing. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.6 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.6 nV/rtHz above it. The supply current reaches about 470 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
+Every row is met at every crossing, and every transient ran to its end. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.5 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.5 nV/rtHz above it. The crossing of bcs resistors with wcs HBT needs slope code 7, nine codes (about 21 mV at 27 C) below the centre, and has the highest VREF at the design codes (1.055 V). The code lies inside the DAC's range, and the architecture's trim range budgeted 16 mV for such a crossing, so the margin left for mismatch is smaller there. The supply current reaches 474 µA at ff, 85 C, 3.0 V with bcs passives and 479 µA at the sign-off corner ff_85c_3v6 (op bench of `make signoff`), where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
 
 ## Mismatch runs
 
