@@ -172,6 +172,6 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR27
      - Two transients stopped at crossings that the specification allows: the op and startup decks at ff, 85 C, 3.0 V with bcs passives at 11.9 us in the PTAT core's Q1, and the 1 ms ramp at tt, -40 C, 3.0 V with bcs resistors and wcs capacitors and HBT at 471 us in Q8a, each with "timestep too small" while every node moved smoothly.
      - medium
-     - Every deck includes benches/options.spice, which sets trtol = 1 beside method = gear and reltol = 1e-4. Both crossings are in the crossing run, the 1 ms ramp with its own row.
+     - Every deck includes benches/options.spice, which sets trtol = 1 and itl1 = 1000 beside method = gear and reltol = 1e-4. Both crossings are in the crossing run, the 1 ms ramp with its own row.
      - make crossings, recorded in the design notes
      - yes

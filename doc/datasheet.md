@@ -77,7 +77,7 @@ source tcl/design.tcl
 pangap::trim_code 1.0430 1.0433 12 $pangap::design
 ```
 
-Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 6.5 mV at 27 C in the 200-sample run of `make mismatch-trim`, design notes, Mismatch runs, made before the last change of the DAC widths). In the 30-sample mismatch run of `make signoff` the procedure returned codes 8 to 23 and flagged no part.
+Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 6.6 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 7 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 8 to 23. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 1 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
 
 ## Start-up and supply
 

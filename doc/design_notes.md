@@ -159,6 +159,8 @@ Two transients stopped with "timestep too small" at crossings that the specifica
 
 Both gear variants carry both crossings. On the startup bench at tt_27c_3v3, trtol = 1 cost less than chgtol = 1e-16 (10 µs ramp: 127 and 64 s against 87 and 55 s with no change, where chgtol took 148 and 74 s; 1 ms ramp: 647 and 436 s against 607 and 433 s), so every deck now includes benches/options.spice with method = gear, reltol = 1e-4 and trtol = 1. trap was not taken, because the gear method was chosen earlier against the SG13G2 MOS stalls.
 
+The first `make records` after the change stopped in the model bench at ff_85c_3v6: the stack run's operating point at 85 C failed (gmin and source stepping failed, then "timestep too small" in the PTAT core's Q1). The same deck finished with reltol = 1e-3, and with reltol = 1e-4 once the Newton iteration limit itl1 was raised from 100 to 1000. Neither gminsteps = 100 nor abstol = 1e-13 helped. itl1 = 1000 is now in benches/options.spice as well. A limit on iterations leaves every operating point that converged before where it was: the noise deck at ss_m40c_3v0, the psrr and op decks at ff_85c_3v6 and the stability deck at tt_27c_3v3 of the sign-off run, run again with itl1 = 1000, printed the same values to every digit. The crossings and the long mismatch runs below were started before itl1 was added.
+
 To see how far the change moved the figures, every bench of signoff/pangap.toml except the mismatch samples was run at the three sign-off corners with the old options (`signoff sim` on the commit before the change, `--samples 0`) and compared with `make signoff` on the new options. Every figure of noise, PSRR, stability, the trim bench, the op bench and the model bench agreed to the printed digits. Only the start-up transients moved: settle by at most 0.06 µs (7.11 to 7.05 µs at tt, -40 C), and the preset release current at tt, -40 C by 3.6 % of its own value (1.02e-6 to 0.99e-6 % of the VBE1 current). The stage bench of signoff/pangap_dvbe.toml was not part of the comparison.
 
 ## Corner crossings
@@ -187,8 +189,10 @@ Every row is met at every crossing, and every transient ran to its end. The nois
 
 ## Mismatch runs
 
-Both long runs use the schematic stages, because the extracted stages double the run time. The 30-sample rows of the sign-off run use the extracted stages.
+Both long runs use the extracted stages and the present DAC, as the sign-off run does. They were started with trtol = 1 and before itl1 was added (Simulator options for every crossing).
 
-`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Untrimmed, VREF at code 16 spreads with a sigma of 6.5 mV at 27 C. The trim procedure returned codes 10 to 24 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.9 and 8.1 ppm/C (sigma 1.8 ppm/C), and VREF at 27 C lies between 1.0395 and 1.0485 V with a sigma/mean of 0.155 % (1.62 mV), against 0.2 % for a 3-sigma spread of 0.6 %. No sample failed a row.
+`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Untrimmed, VREF at code 16 spreads with a sigma of 6.6 mV at 27 C (1.022 to 1.064 V). The trim procedure returned codes 7 to 24 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.84 and 8.73 ppm/C (sigma 1.75 ppm/C), and VREF at 27 C lies between 1.0384 and 1.0469 V with a sigma/mean of 0.154 % (1.60 mV), against 0.2 % for a 3-sigma spread of 0.6 %. No sample failed a row. The earlier run on the schematic stages and the old DAC widths gave codes 10 to 24 and 0.155 %.
 
-`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml). Every sample starts and settles. Settling takes 8.3 to 9.7 µs at -40 C and 7.3 to 10.6 µs at 85 C, against 20 µs. The settled VREF lies between 1.036 and 1.055 V at -40 C and between 1.032 and 1.062 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch and the filter presets at most 8e-4 % of the VBE1 diode current after settling.
+`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml). Every sample starts and settles. Settling takes 8.3 to 9.8 µs at -40 C and 7.3 to 10.7 µs at 85 C, against 20 µs. The settled VREF lies between 1.034 and 1.059 V at -40 C and between 1.028 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch and the filter presets at most 7.9e-4 % of the VBE1 diode current after settling.
+
+The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.1 codes of the 200-sample run, code 0 lies 2.3 sigma below it, so about 1 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
