@@ -9,8 +9,8 @@ The model is fitted to block simulations at each corner and compared with the wh
 | corner | code | VREF error, trimmed (mV) | error away from the fit points (mV) | noise at 100 kHz and 27 C, model / transistors (nV/rtHz) | noise error (%) | largest and smallest step (mV) | output resistance (kohm) | rows of the model bench at this corner |
 |---|---|---|---|---|---|---|---|---|
 | tt_27c_3v3 | 16 | 0.034 | 0.063 | 46.2 / 46.1 | 0.1 | 2.298 / 2.281 | 6.78 | every row met |
-| ss_m40c_3v0 | 16 | 0.035 | 0.064 | 51.1 / 51.0 | 0.1 | 2.298 / 2.284 | 8.33 | every row met |
-| ff_85c_3v6 | 15 | 0.059 | 0.053 | 40.9 / 40.7 | 0.5 | 2.298 / 2.278 | 5.18 | every row met |
+| ss_m40c_3v0 | 16 | 0.043 | 0.072 | 51.1 / 51.0 | 0.1 | 2.298 / 2.284 | 8.33 | every row met |
+| ff_85c_3v6 | 15 | 0.059 | 0.053 | 40.9 / 40.7 | 0.4 | 2.298 / 2.278 | 5.18 | every row met |
 
 Commands:
 
@@ -83,12 +83,12 @@ Model at tt_27c_3v3, slope code 16, trim_curv 12, 27 C. The model's noise is whi
 | 0.1 | 11768.3 |
 | 1 | 3721.7 |
 | 10 | 1177.7 |
-| 100 | 374.8 |
-| 1000 | 125.9 |
-| 10000 | 58.1 |
+| 100 | 374.9 |
+| 1000 | 126.1 |
+| 10000 | 58.7 |
 | 100000 | 46.2 |
-| 1e+06 | 44.6 |
-| 1e+07 | 34.0 |
+| 1e+06 | 42.1 |
+| 1e+07 | 32.0 |
 
 ## Failures
 
