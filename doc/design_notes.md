@@ -159,9 +159,9 @@ Two transients stopped with "timestep too small" at crossings that the specifica
 
 Both gear variants carry both crossings. On the startup bench at tt_27c_3v3, trtol = 1 cost less than chgtol = 1e-16 (10 µs ramp: 127 and 64 s against 87 and 55 s with no change, where chgtol took 148 and 74 s; 1 ms ramp: 647 and 436 s against 607 and 433 s), so every deck now includes benches/options.spice with method = gear, reltol = 1e-4 and trtol = 1. trap was not taken, because the gear method was chosen earlier against the SG13G2 MOS stalls.
 
-The first `make records` after the change stopped in the model bench at ff_85c_3v6: the stack run's operating point at 85 C failed (gmin and source stepping failed, then "timestep too small" in the PTAT core's Q1). The same deck finished with reltol = 1e-3, and with reltol = 1e-4 once the Newton iteration limit itl1 was raised from 100 to 1000. Neither gminsteps = 100 nor abstol = 1e-13 helped. itl1 = 1000 is now in benches/options.spice as well. A limit on iterations leaves every operating point that converged before where it was: the noise deck at ss_m40c_3v0, the psrr and op decks at ff_85c_3v6 and the stability deck at tt_27c_3v3 of the sign-off run, run again with itl1 = 1000, printed the same values to every digit. The crossings and the long mismatch runs below were started before itl1 was added.
+The first `make records` after the change stopped in the model bench at ff_85c_3v6: the stack run's operating point at 85 C failed (gmin and source stepping failed, then "timestep too small" in the PTAT core's Q1). The same deck finished with reltol = 1e-3, and with reltol = 1e-4 once the Newton iteration limit itl1 was raised from 100 to 1000. Neither gminsteps = 100 nor abstol = 1e-13 helped. itl1 = 1000 is now in benches/options.spice as well. A higher limit on iterations is not expected to move an operating point that converged within the old one. As a check, the noise deck at ss_m40c_3v0, the psrr and op decks at ff_85c_3v6 and the stability deck at tt_27c_3v3 of the sign-off run were run again with itl1 = 1000 and printed the same values to every digit. The crossings and the long mismatch runs below were started before itl1 was added.
 
-To see how far the change moved the figures, every bench of signoff/pangap.toml except the mismatch samples was run at the three sign-off corners with the old options (`signoff sim` on the commit before the change, `--samples 0`) and compared with `make signoff` on the new options. Every figure of noise, PSRR, stability, the trim bench, the op bench and the model bench agreed to the printed digits. Only the start-up transients moved: settle by at most 0.06 µs (7.11 to 7.05 µs at tt, -40 C), and the preset release current at tt, -40 C by 3.6 % of its own value (1.02e-6 to 0.99e-6 % of the VBE1 current). The stage bench of signoff/pangap_dvbe.toml was not part of the comparison.
+To see how far the change moved the figures, every bench of signoff/pangap.toml except the mismatch samples was run at the three sign-off corners with the old options (`signoff sim` on the commit before the change, `--samples 0`) and compared with `make signoff` on the new options. Every figure of noise, PSRR, stability, the trim bench, the op bench and the model bench agreed to the printed digits. Only the start-up transients moved: settle by at most 0.06 µs (7.11 to 7.05 µs at tt, -40 C), and the preset release current at tt, -40 C by 3.6 % of its own value (1.02e-6 to 0.99e-6 % of the VBE1 current). The stage bench of signoff/pangap_dvbe.toml was not part of the comparison. At ss_m40c_3v0, where CI does not run the model bench, `make records` moved the model's largest difference from the transistors from 0.035 to 0.043 mV at the trimmed code and from 0.064 to 0.072 mV away from the fit points. The model bench's own decks had run at ngspice's default reltol of 1e-3 before, which is the likely cause. At ff_85c_3v6 only the model's noise difference moved, from 0.5 to 0.4 %, and the noise spectrum of doc/records.md moved by up to 1 % below 100 kHz and by up to 6 % above it, with the new VBE1 noise pole of the model.
 
 ## Corner crossings
 
