@@ -14,7 +14,9 @@ xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
 vramp ramp 0 {tramp}
 rramp ramp 0 1meg
 
-.tran 50n {tramp + 80u}
+* the step limit follows the ramp: 50 ns on the 10 us ramp, 500 ns on the 1 ms ramp, where a
+* 50 ns limit only multiplies the steps of a slow ramp
+.tran {max(50n, tramp/2000)} {tramp + 80u}
 
 .control
 save v(vref) v(vdd) v(ramp)

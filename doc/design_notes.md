@@ -163,6 +163,8 @@ The first `make records` after the change stopped in the model bench at ff_85c_3
 
 To see how far the change moved the figures, every bench of signoff/pangap.toml except the mismatch samples was run at the three sign-off corners with the old options (`signoff sim` on the commit before the change, `--samples 0`) and compared with `make signoff` on the new options. Every figure of noise, PSRR, stability, the trim bench, the op bench and the model bench agreed to the printed digits. Only the start-up transients moved: settle by at most 0.06 µs (7.11 to 7.05 µs at tt, -40 C), and the preset release current at tt, -40 C by 3.6 % of its own value (1.02e-6 to 0.99e-6 % of the VBE1 current). The stage bench of signoff/pangap_dvbe.toml was not part of the comparison. At ss_m40c_3v0, where CI does not run the model bench, `make records` moved the model's largest difference from the transistors from 0.035 to 0.043 mV at the trimmed code and from 0.064 to 0.072 mV away from the fit points. The model bench's own decks had run at ngspice's default reltol of 1e-3 before, which is the likely cause. At ff_85c_3v6 only the model's noise difference moved, from 0.5 to 0.4 %, and the noise spectrum of doc/records.md moved by up to 1 % below 100 kHz and by up to 6 % above it, with the new VBE1 noise pole of the model.
 
+The first clean-clone run of .ci/run with these options took 31 min 10 s on 8 cores, over the 30 minutes it aims at. The six 1 ms ramps of the startup bench took 514 to 763 s each under CI's load, because the deck's 50 ns step limit held each of them to at least 21 600 steps. The step limit now follows the ramp, 50 ns on the 10 µs ramp and 500 ns on the 1 ms ramp. At ss_m40c_3v0, -40 C the 1 ms ramp then took 284 s on an idle machine (`signoff sim`), and every figure was the same as in the CI run but the preset release current, which moved from 3.09e-7 to 3.05e-7 % of the VBE1 current. The crossings were run with the 50 ns limit.
+
 ## Corner crossings
 
 `make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml) with the four summing stages extracted. Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit and options, and its verdict is SIGNOFF PASS.
