@@ -68,7 +68,8 @@ for {set code 0} {$code < 32} {incr code} {
 set diode_wanted $wanted
 pangap::model::block_deck [path diode.sp] $header $curv 0 $control
 
-# stack runs: each stage at the fit points, fed from a copy of vbe; then noise, the capacitance on vbe and output resistance
+# stack runs: each stage at the fit points, fed from a copy of vbe; then noise, the capacitance on vbe,
+# output resistance and ready_n
 set control {}
 set wanted {}
 foreach celsius $fit_temperatures {
@@ -84,7 +85,8 @@ foreach celsius $fit_temperatures {
 # the stack alone sees a quiet source at the level of vbe
 lappend control "set temp = $tnom" "op" \
     {*}[show idd -i(vsupply)] {*}[show i1_noise -@q.xvbe1.xq1.qnpn13g2\[ie\]] \
-    {*}[show out4_unloaded v(out4)] "let level = v(vbe)" \
+    {*}[show out4_unloaded v(out4)] {*}[show ready_n v(ready_n)] {*}[show pullup v(pullup)] \
+    "let level = v(vbe)" \
     "alter ecopy gain = 0" "alter vin dc = \$&level" \
     "noise v(vbe) vsupply dec 1 10 100k" "setplot previous" \
     {*}[show vbe_noise_low onoise_spectrum\[0\]] \
@@ -95,7 +97,7 @@ lappend control "set temp = $tnom" "op" \
     {*}[show stack_noise_low onoise_spectrum\[0\]] \
     {*}[show stack_noise_high onoise_spectrum\[length(onoise_spectrum)-1\]] \
     "alter iload dc = 1u" "op" {*}[show out4_loaded v(out4)]
-lappend wanted idd i1_noise out4_unloaded vbe_noise_low vbe_noise_high cvbe \
+lappend wanted idd i1_noise out4_unloaded ready_n pullup vbe_noise_low vbe_noise_high cvbe \
     stack_noise_low stack_noise_high out4_loaded
 pangap::model::block_deck [path stack.sp] $header $curv 1 $control
 
@@ -216,6 +218,13 @@ set nw_vbe [expr {$nw_vbe*hypot(1.0, 2*acos(-1)*1e5*$cvbe/$gvbe)}]
 lassign [checked {pangap::model::noise_split 10 [stack stack_noise_low] 1e5 [stack stack_noise_high]}] nw_stack nf_stack
 set rout [expr {([stack out4_unloaded] - [stack out4_loaded])/1e-6}]
 
+# ready_n against its 100 k pull-up
+set vlogic [stack pullup]
+if {[stack ready_n] > 0.5*$vlogic} {
+    fail "ready_n is [stack ready_n] V with enable high at $tnom C, not pulled low"
+}
+set ron [expr {max(1.0, 100e3*[stack ready_n]/($vlogic - [stack ready_n]))}]
+
 set parameters [dict create tnom $tnom nf0 $nf0 tnf $tnf is0 $is0 xti $xti eg $eg \
     ip0 $ip0 ip1 $ip1 ip2 $ip2 iq0 $iq0 iq1 $iq1 iq2 $iq2 ref_code 16]
 foreach bit {0 1 2 3 4} weight $weights {
@@ -237,6 +246,7 @@ dict set parameters i1n [stack i1_noise]
 dict set parameters tn $tnom
 dict set parameters cvbe $cvbe
 dict set parameters idd [stack idd]
+dict set parameters ron $ron
 
 set file [open [path model.params] w]
 dict for {name value} $parameters {
@@ -272,8 +282,11 @@ for {set table_code 0} {$table_code < 32} {incr table_code} {
     lappend model_wanted dac_$table_code
 }
 lappend model_control "alterparam slope=$trimmed_code" "reset" "set temp = $tnom" \
-    "op" {*}[show unloaded v(vref)] "alter iload dc = 1u" "op" {*}[show loaded v(vref)]
-lappend model_wanted unloaded loaded
+    "op" {*}[show unloaded v(vref)] {*}[show ready_n v(ready_n)] \
+    "alter iload dc = 1u" "op" {*}[show loaded v(vref)] \
+    "alter iload dc = 0" "alter venable dc = 0" "op" \
+    {*}[show idd_off -i(vsupply)] {*}[show vref_off v(vref)] {*}[show ready_n_off v(ready_n)]
+lappend model_wanted unloaded ready_n loaded idd_off vref_off ready_n_off
 pangap::model::model_deck [path model.sp] [list ".include $env(SIGNOFF_HEADER)"] $osdi $parameters $model_control
 set model [checked {pangap::bench::run [path model.sp] $model_wanted}]
 
@@ -329,6 +342,11 @@ puts [format "noise_10hz_model_nv = %.1f" [expr {[dict get $model noise_low]*1e9
 puts [format "noise_10hz_transistor_nv = %.1f" [expr {[dict get $trimmed noise_low]*1e9}]]
 puts [format "rout_model_kohm = %.3f" [expr {$model_rout*1e-3}]]
 puts [format "rout_block_kohm = %.3f" [expr {$rout*1e-3}]]
+puts [format "ready_n_low_model_mv = %.3f" [expr {[dict get $model ready_n]*1e3}]]
+puts [format "ready_n_low_block_mv = %.3f" [expr {[stack ready_n]*1e3}]]
+puts [format "ready_n_off_model_v = %.4f" [dict get $model ready_n_off]]
+puts [format "vref_off_model_mv = %.4f" [expr {[dict get $model vref_off]*1e3}]]
+puts [format "idd_off_model_na = %.3f" [expr {[dict get $model idd_off]*1e9}]]
 puts [format "dac_step_max_mv = %.4f" [expr {[pangap::model::largest $dac_steps]*1e3}]]
 puts [format "dac_step_min_mv = %.4f" [expr {[pangap::model::smallest $dac_steps]*1e3}]]
 puts [format "nf0 = %.5f" $nf0]

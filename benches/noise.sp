@@ -2,12 +2,13 @@ pangap noise bench: output noise at the design codes and at the lowest slope cod
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
+.include benches/enabled.spice
 .include benches/options.spice
 
 vsupply supply 0 {vdd} ac 0
 rsupply supply vdd 10
 xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n pangap
 
 .control
 * figures go into the const plot, which later analyses leave in view

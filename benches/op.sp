@@ -2,13 +2,14 @@ pangap op bench: power-up transient, then the settled operating point
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
+.include benches/enabled.spice
 .include benches/options.spice
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 10
 xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n pangap
 
 .control
 save v(vref) v(xdut.xcore.vbe) i(vsupply) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e8)

@@ -2,12 +2,13 @@ pangap psrr bench: small-signal supply rejection at the design codes and at the 
 .include netlist/pangap_core.spice
 .include netlist/pangap.spice
 .include benches/fixture.spice
+.include benches/enabled.spice
 .include benches/options.spice
 
 vsupply supply 0 {vdd} ac 1
 rsupply supply vdd 10
 xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n pangap
 
 .control
 save v(vref)

@@ -1,12 +1,13 @@
 pangap stability bench: loop gain at each joint of pangap_core by voltage injection
 .include netlist/pangap_core.spice
 .include benches/fixture.spice
+.include benches/enabled.spice
 .include benches/options.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 xcore vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n
 + vbp ptat_sense vbq iptat_sense k1 sense1 k2 sense2 k3 sense3 k4 sense4 pangap_core
 
 * injection at each joint, positive on the gate side

@@ -10,21 +10,28 @@ rsupply supply vdd 10
 vstage stage_supply 0 {vdd}
 rstage stage_supply vdd_stage 10
 
-xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pangap_ptat
-xiptat vdd 0 vbp vbq vbqc vbq pangap_iptat
+xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pd pd_n pangap_ptat
+xiptat vdd 0 vbp vbq vbqc vbq pd_n pangap_iptat
 xvbe1 vdd 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref_pd pd pd_n
++ pangap_vbe1
 xstage vdd_stage 0 vbps vbpc vbe out k k pangap_dvbe
 xload vdd_stage 0 vbps vbpc out load_out load_k load_k pangap_dvbe
 
+* control pins from a logic supply at the corner's level; the vref pull-down has no load here
+vlogic_supply logic 0 {vlogic}
+renable logic enable 1k
+rready logic ready_n 100k
+rvref_pd vref_pd 0 1meg
+
 * design codes, slope 16 and curv 12
-rts4 trim_slope_4 vdd 1k
+rts4 trim_slope_4 logic 1k
 rts3 trim_slope_3 0 1k
 rts2 trim_slope_2 0 1k
 rts1 trim_slope_1 0 1k
 rts0 trim_slope_0 0 1k
-rtc3 trim_curv_3 vdd 1k
-rtc2 trim_curv_2 vdd 1k
+rtc3 trim_curv_3 logic 1k
+rtc2 trim_curv_2 logic 1k
 rtc1 trim_curv_1 0 1k
 rtc0 trim_curv_0 0 1k
 
@@ -35,6 +42,8 @@ cwire_vbpc vbpc 0 50f
 cwire_vbr vbr 0 20f
 cwire_preset_n preset_n 0 20f
 cwire_vbe vbe 0 15f
+cwire_pd pd 0 30f
+cwire_pd_n pd_n 0 30f
 
 .control
 op

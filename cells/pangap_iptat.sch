@@ -13,6 +13,7 @@ C {ipin.sym} -400 -420 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -400 -380 0 0 {name=p4 lab=sense}
 C {opin.sym} -300 -500 0 0 {name=p5 lab=vbq}
 C {opin.sym} -300 -460 0 0 {name=p6 lab=vbqc}
+C {ipin.sym} -400 -340 0 0 {name=p7 lab=pd_n}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M4 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -114,3 +115,17 @@ C {lab_pin.sym} 1780 -280 0 0 {name=l62 lab=vbp}
 C {lab_pin.sym} 1820 -250 0 1 {name=l63 lab=d5}
 C {lab_pin.sym} 1820 -280 0 1 {name=l64 lab=vdd}
 T {1/10 of iu pulls vbqc away from vdd within a microsecond of power-up} 1860 -300 0 0 0.2 0.2 {}
+
+T {power-down} 2200 -460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=SDQ l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l66 lab=pd_n}
+C {lab_pin.sym} 2220 -370 0 1 {name=l67 lab=vbq}
+C {lab_pin.sym} 2220 -400 0 1 {name=l68 lab=vdd}
+T {vbq to vdd in power-down} 2260 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -280 0 0 {name=SDQC l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -310 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2180 -280 0 0 {name=l70 lab=pd_n}
+C {lab_pin.sym} 2220 -250 0 1 {name=l71 lab=vbqc}
+C {lab_pin.sym} 2220 -280 0 1 {name=l72 lab=vdd}
+T {vbqc to vdd} 2260 -300 0 0 0.2 0.2 {}

@@ -27,3 +27,6 @@ T {vbp} -95 -35 0 0 0.2 0.2 {}
 T {sense} -95 25 0 0 0.2 0.2 {}
 T {vbq} 60 -65 0 0 0.2 0.2 {}
 T {vbqc} 55 -35 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=pd_n dir=in}
+L 7 -120 0 -100 0 {}
+T {pd_n} -95 -5 0 0 0.2 0.2 {}

@@ -17,6 +17,8 @@ C {opin.sym} -300 -340 0 0 {name=p8 lab=vbps}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=sense}
 C {ipin.sym} -400 -380 0 0 {name=p9 lab=preset_n}
 C {opin.sym} -300 -300 0 0 {name=p10 lab=vbr}
+C {ipin.sym} -400 -340 0 0 {name=p11 lab=pd}
+C {ipin.sym} -400 -300 0 0 {name=p12 lab=pd_n}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=6u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -178,7 +180,7 @@ C {lab_pin.sym} 1820 80 0 1 {name=l102 lab=vss}
 T {nmos unit sinks iu from the vbpc diode} 1860 60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=S1 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -430 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 2220 -430 0 1 {name=l103 lab=s1_top}
 C {lab_pin.sym} 2180 -400 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 2220 -370 0 1 {name=l105 lab=st}
 C {lab_pin.sym} 2220 -400 0 1 {name=l106 lab=vdd}
@@ -251,3 +253,71 @@ C {lab_pin.sym} 1180 400 0 0 {name=l144 lab=preset_n}
 C {lab_pin.sym} 1220 430 0 1 {name=l145 lab=vbr}
 C {lab_pin.sym} 1220 400 0 1 {name=l146 lab=vdd}
 T {presets vbps, which holds the stage gates off until cf charges} 1260 380 0 0 0.2 0.2 {}
+
+T {power-down} 1800 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=SDP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1780 400 0 0 {name=l148 lab=pd_n}
+C {lab_pin.sym} 1820 430 0 1 {name=l149 lab=vbp}
+C {lab_pin.sym} 1820 400 0 1 {name=l150 lab=vdd}
+T {vbp to vdd in power-down; l=4u, a shorter switch stalls the step control} 1860 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=SDPC l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 490 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1780 520 0 0 {name=l152 lab=pd_n}
+C {lab_pin.sym} 1820 550 0 1 {name=l153 lab=vbpc}
+C {lab_pin.sym} 1820 520 0 1 {name=l154 lab=vdd}
+T {vbpc to vdd} 1860 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 640 0 0 {name=SDPS l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 610 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1780 640 0 0 {name=l156 lab=pd_n}
+C {lab_pin.sym} 1820 670 0 1 {name=l157 lab=vbps}
+C {lab_pin.sym} 1820 640 0 1 {name=l158 lab=vdd}
+T {vbps to vdd, cf discharged} 1860 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 760 0 0 {name=SDR l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 730 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 1780 760 0 0 {name=l160 lab=pd_n}
+C {lab_pin.sym} 1820 790 0 1 {name=l161 lab=vbr}
+C {lab_pin.sym} 1820 760 0 1 {name=l162 lab=vdd}
+T {vbr to vdd} 1860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 400 0 0 {name=SDN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 1 {name=l163 lab=vbn}
+C {lab_pin.sym} 2580 400 0 0 {name=l164 lab=pd}
+C {lab_pin.sym} 2620 430 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 2620 400 0 1 {name=l166 lab=vss}
+T {vbn to vss} 2660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 520 0 0 {name=SDNC l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 490 0 1 {name=l167 lab=vbnc}
+C {lab_pin.sym} 2580 520 0 0 {name=l168 lab=pd}
+C {lab_pin.sym} 2620 550 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2620 520 0 1 {name=l170 lab=vss}
+T {vbnc to vss} 2660 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 640 0 0 {name=SDST l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 610 0 1 {name=l171 lab=st}
+C {lab_pin.sym} 2580 640 0 0 {name=l172 lab=pd}
+C {lab_pin.sym} 2620 670 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 2620 640 0 1 {name=l174 lab=vss}
+T {holds st low with s1 off, so s3 and s4 stay off} 2660 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -520 0 0 {name=S1S l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -550 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 2180 -520 0 0 {name=l176 lab=pd}
+C {lab_pin.sym} 2220 -490 0 1 {name=l177 lab=s1_top}
+C {lab_pin.sym} 2220 -520 0 1 {name=l178 lab=vdd}
+T {cuts s1 in power-down; at the source, because the long gate of s1 would kick st up as pd rises} 2260 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 760 0 0 {name=SDE1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l179 lab=e1}
+C {lab_pin.sym} 2580 760 0 0 {name=l180 lab=pd}
+C {lab_pin.sym} 2620 790 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 2620 760 0 1 {name=l182 lab=vss}
+T {q1 anode to vss: the diodes are taken down, not left to decay, as the core switches off} 2660 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 880 0 0 {name=SDD1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 850 0 1 {name=l183 lab=d1}
+C {lab_pin.sym} 2580 880 0 0 {name=l184 lab=pd}
+C {lab_pin.sym} 2620 910 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 2620 880 0 1 {name=l186 lab=vss}
+T {m1 and m2 gates to vss} 2660 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1000 0 0 {name=SDE8 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l187 lab=e8}
+C {lab_pin.sym} 2580 1000 0 0 {name=l188 lab=pd}
+C {lab_pin.sym} 2620 1030 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 2620 1000 0 1 {name=l190 lab=vss}
+T {q8 anodes to vss} 2660 980 0 0 0.2 0.2 {}

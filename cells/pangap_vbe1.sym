@@ -64,3 +64,18 @@ T {preset_n} 115 10 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=preset_n dir=out}
 T {@symname} -60 -30 0 0 0.25 0.25 {}
 T {@name} -60 -10 0 0 0.25 0.25 {}
+L 7 -140 60 -120 60 {}
+T {enable} -115 53 0 0 0.15 0.15 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=enable dir=in}
+L 7 120 60 140 60 {}
+T {ready_n} 115 50 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=ready_n dir=out}
+L 7 120 100 140 100 {}
+T {vref} 115 90 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=vref dir=inout}
+L 7 120 140 140 140 {}
+T {pd} 115 130 0 1 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=pd dir=out}
+L 7 120 180 140 180 {}
+T {pd_n} 115 170 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=pd_n dir=out}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. A reading of the whole circuit at transistor level (netlists, benches and the start-up waveforms of its sign-off run) added DR13 to DR17, and a reading of the changed plan added DR18 to DR21. A reading of the drawn stage, the model and the datasheet, with supply dips simulated at ss_m40c_3v0, added DR22 to DR27. DR26 belongs to the ready pin, which is not built yet. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
+The plan was reviewed before design work by reading the requirements and the architecture, working concrete cases by hand on the kit's model cards. A second reading of the plan and the specification added DR11 and DR12. A reading of the whole circuit at transistor level (netlists, benches and the start-up waveforms of its sign-off run) added DR13 to DR17, and a reading of the changed plan added DR18 to DR21. A reading of the drawn stage, the model and the datasheet, with supply dips simulated at ss_m40c_3v0, added DR22 to DR27. A reading of the Pins and Power-down and ready sections of the architecture added DR28 to DR32, DR40 and DR42 to DR45, which came with the enable and ready_n pins; the other findings of those readings (DR33 to DR39, DR41) belong to the macro's drawn outline and the fractional-output variant, which are not built yet, and are not in this table. Each finding below has a failing case, a fix and the run that covers it. "Exists" says whether that run is in the sign-off configuration today.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +166,72 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR26
      - The preset timer does not re-arm on a supply dip. A dip to 1.0 V for 30 us at ss_m40c_3v0, -40 C leaves the timer node at most 1.15 V and preset_n high, so a ready flag taken from the timer alone would stay high while VREF is wrong.
      - medium
-     - ready combines the timer's release with a live check of the bias.
-     - the enable bench's largest VREF error while ready is high; pangap has no ready pin yet, so this bench does not exist
-     - no
+     - ready_n's pull-down is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis.
+     - enable bench, sequence 3 (dip to 1.0 V for 20 us), rows ready_dip and ready_vref_error at every corner, -40 and 85 C; the planted fault tests/faults/ready_from_timer.patch takes ready_n from the timer alone and fails ready_dip
+     - yes
    * - DR27
      - Two transients stopped at crossings that the specification allows: the op and startup decks at ff, 85 C, 3.0 V with bcs passives at 11.9 us in the PTAT core's Q1, and the 1 ms ramp at tt, -40 C, 3.0 V with bcs resistors and wcs capacitors and HBT at 471 us in Q8a, each with "timestep too small" while every node moved smoothly.
      - medium
      - Every deck includes benches/options.spice, which sets trtol = 1 and itl1 = 1000 beside method = gear and reltol = 1e-4. Both crossings are in the crossing run, the 1 ms ramp with its own row.
      - make crossings, recorded in the design notes
+     - yes
+   * - DR28
+     - A bias-current check cannot see the stages run out of headroom: on a dip at ff_85c_3v6, 85 C, VREF leaves its 1 % band at vdd = 2.24 V with the core current still at 84 %.
+     - high
+     - A supply check with hysteresis in the ready AND: a 2 Mohm divider of vdd against VREF, whose ratios put the thresholds at 2.76 V rising and 2.56 V falling with VREF at 1.043 V (by hand, not simulated alone).
+     - enable bench, sequences 3 and 4 (dip, and sag from 3.6 to 1.5 V over 300 us), row ready_vref_error
+     - yes
+   * - DR29
+     - enable and ready at 0 or vdd cannot meet the kit's 1.2 V logic.
+     - high
+     - enable received at 1.2 V levels on the 3.3 V supply (hv NMOS against 2.4 Mohm rhigh, Schmitt trigger); ready_n an open-drain hv NMOS pulled up by the digital side.
+     - enable bench driven from vlogic (1.08, 1.2, 1.32 V at ss, tt, ff) through 1 kohm with 1 ns edges, ready_n pulled up through 100 kohm with 50 fF; every row of the bench
+     - yes
+   * - DR30
+     - A short enable-low pulse moves the filters without re-arming the timer.
+     - medium
+     - enable acts only through the power-down chain, which drives every switch and lifts the timer; the latch of the lift that the architecture asks for is not built, because each of three latches stopped the DC operating point of the enable-high decks (design notes, Power-down, enable and ready).
+     - enable bench, sequence 1: enable-low pulses of 10 ns, 100 ns and 1 us, row ready_vref_error
+     - yes
+   * - DR31
+     - ready falls after VREF when enable falls.
+     - medium
+     - enable enters the ready NAND directly from the Schmitt trigger, and the power-down chain is slowed by a weak pull-up into 0.15 pF, so ready_n rises before the switches act; the delay of the ready path is on its falling edge only.
+     - enable bench, sequence 1 (enable cycle), row ready_vref_error
+     - yes
+   * - DR32
+     - The core's start-up pull-up S1 keeps drawing current in power-down.
+     - medium
+     - S1 cut by a series PMOS at its source (S1S) and st held low by an NMOS, both on pd. A switch at S1's gate kicked st up through its long gate as pd rose.
+     - enable bench, sequence 5, row enable_off_current
+     - yes
+   * - DR40
+     - The trim pins cannot be set by the kit's 1.2 V logic.
+     - high
+     - Each trim pin received by an hv NMOS against a PMOS load of Iu/5 from vbp, then an inverter for the true bit.
+     - every bench drives the trim pins from vlogic through 1 kohm (benches/fixture.spice); enable bench, sequence 5 at every bit low and every bit high, row enable_off_current
+     - yes
+   * - DR42
+     - A ready pin released when valid reads as ready while the macro has too little supply to pull it down, and draws current through every sleep.
+     - high
+     - ready_n is pulled low only while VREF is valid; the gate of its NMOS is held to vss by 2 Mohm.
+     - enable bench, every transient sequence from vdd = 0 V, row ready_on_ramp; row enable_off_current
+     - yes
+   * - DR43
+     - The trim receiver outputs float in power-down, and a transient read microseconds after enable falls cannot see it.
+     - high
+     - Each receiver output held at vss by an NMOS on pd.
+     - enable bench, sequence 5: the macro powered up with enable low and held so for 1 s, at every trim bit low and every bit high, row enable_off_current (ngspice finds no DC operating point with enable low)
+     - yes
+   * - DR44
+     - An enable pulse near the receiver's delay re-arms the timer only in part.
+     - medium
+     - A Schmitt trigger after the receiver. The latched lift is not built (DR30).
+     - enable bench, sequence 2: low pulses of 30, 60, 90, 120, 150, 190 and 250 ns, rows ready_vref_error and ready_delay
+     - yes
+   * - DR45
+     - The enable bench alone could take CI past its 30 minutes.
+     - medium
+     - Sequences split over the bench parameter seq into five parallel runs for each corner and temperature, the sag with a 500 ns step limit, the power-down current from a 1 s run with a 20 ms step limit.
+     - the clean-clone time of .ci/run, given in the design notes
      - yes

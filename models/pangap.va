@@ -3,13 +3,17 @@
 
 module pangap(vdd, vss, vref,
               trim_slope_4, trim_slope_3, trim_slope_2, trim_slope_1, trim_slope_0,
-              trim_curv_3, trim_curv_2, trim_curv_1, trim_curv_0);
+              trim_curv_3, trim_curv_2, trim_curv_1, trim_curv_0,
+              enable, ready_n);
     inout vdd, vss, vref;
     input trim_slope_4, trim_slope_3, trim_slope_2, trim_slope_1, trim_slope_0;
     input trim_curv_3, trim_curv_2, trim_curv_1, trim_curv_0;
+    input enable;
+    output ready_n;
     electrical vdd, vss, vref;
     electrical trim_slope_4, trim_slope_3, trim_slope_2, trim_slope_1, trim_slope_0;
     electrical trim_curv_3, trim_curv_2, trim_curv_1, trim_curv_0;
+    electrical enable, ready_n;
     electrical nvbe;
 
     // temperature
@@ -67,21 +71,27 @@ module pangap(vdd, vss, vref,
     parameter real tn = 27 from (-`P_CELSIUS0:inf);        // C
     parameter real cvbe = 26e-12 from [0:inf);             // F
 
-    // supply and trim inputs
+    // supply
     parameter real idd = 270e-6;                           // A
+
+    // logic inputs and ready_n
+    // the trim and enable receivers are hv nmos gates against a load, which switch near 0.6 V
+    // whatever vdd is, between the 0.12 V and 1.08 V levels of the 1.2 V logic
+    parameter real vth = 0.6 from (0:inf);                 // V
     parameter real vwidth = 20e-3 from (0:inf);            // V
+    parameter real ron = 1e3 from (0:inf);                 // ohm
 
     analog function real level;
-        input pin, supply, width;
-        real pin, supply, width;
+        input pin, threshold, width;
+        real pin, threshold, width;
         begin
-            level = 0.5*(1 + tanh((pin - 0.5*supply)/width));
+            level = 0.5*(1 + tanh((pin - threshold)/width));
         end
     endfunction
 
     real supply, t, t0, dt, vt, nf, isat;
     real slope0, slope1, slope2, slope3, slope4, curv0, curv1, curv2, curv3;
-    real lnd, x, ip, iq, i1, vbe1, vstack, vtarget;
+    real on, lnd, x, ip, iq, i1, vbe1, vstack, vtarget;
     real nfn, vtn, gvbe, gn;
 
     analog begin
@@ -95,16 +105,17 @@ module pangap(vdd, vss, vref,
         nf = nf0*(1 + tnf*dt);
         isat = is0*pow(t/t0, xti)*exp(eg*(t/t0 - 1)/(nf*vt));
 
-        // trim levels
-        slope4 = level(V(trim_slope_4, vss), supply, vwidth);
-        slope3 = level(V(trim_slope_3, vss), supply, vwidth);
-        slope2 = level(V(trim_slope_2, vss), supply, vwidth);
-        slope1 = level(V(trim_slope_1, vss), supply, vwidth);
-        slope0 = level(V(trim_slope_0, vss), supply, vwidth);
-        curv3 = level(V(trim_curv_3, vss), supply, vwidth);
-        curv2 = level(V(trim_curv_2, vss), supply, vwidth);
-        curv1 = level(V(trim_curv_1, vss), supply, vwidth);
-        curv0 = level(V(trim_curv_0, vss), supply, vwidth);
+        // logic levels
+        on = level(V(enable, vss), vth, vwidth);
+        slope4 = level(V(trim_slope_4, vss), vth, vwidth);
+        slope3 = level(V(trim_slope_3, vss), vth, vwidth);
+        slope2 = level(V(trim_slope_2, vss), vth, vwidth);
+        slope1 = level(V(trim_slope_1, vss), vth, vwidth);
+        slope0 = level(V(trim_slope_0, vss), vth, vwidth);
+        curv3 = level(V(trim_curv_3, vss), vth, vwidth);
+        curv2 = level(V(trim_curv_2, vss), vth, vwidth);
+        curv1 = level(V(trim_curv_1, vss), vth, vwidth);
+        curv0 = level(V(trim_curv_0, vss), vth, vwidth);
 
         // slope dac, unity at ref_code
         lnd = w4*(slope4 - (ref_code/16) % 2)
@@ -126,7 +137,13 @@ module pangap(vdd, vss, vref,
         vtarget = vbe1 + vstack + vos;
 
         // output
-        I(vref, vss) <+ (V(vref, vss) - vtarget - V(nvbe, vss))/rout;
+        // VREF and ready_n follow enable at once, so the model has no wake-up time. OpenVAF has no
+        // working timer or transition filter to delay them, and a transient that needs the settling
+        // must use the transistors.
+        I(vref, vss) <+ (V(vref, vss) - on*(vtarget + V(nvbe, vss)))/rout;
+
+        // ready_n, open drain, released without enable or supply
+        I(ready_n, vss) <+ on*level(supply, vth, vwidth)*V(ready_n, vss)/ron;
 
         // vbe1 noise node
         // The white noise of vbe1 is a current that scales with i1, as shot noise does, into the
@@ -147,6 +164,6 @@ module pangap(vdd, vss, vref,
         I(vref, vss) <+ flicker_noise(nf_vbe*nf_vbe/(rout*rout), 1, "vbe_flicker");
 
         // supply current
-        I(vdd, vss) <+ idd*tanh(supply/0.1);
+        I(vdd, vss) <+ on*idd*tanh(supply/0.1);
     end
 endmodule

@@ -1,16 +1,17 @@
 .subckt pangap_core vdd vss vref
 + trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n
 + vbp ptat_sense vbq iptat_sense k1 sense1 k2 sense2 k3 sense3 k4 sense4
 
 * bias
-xptat vdd vss vbp vbpc vbn vbnc vbps ptat_sense preset_n vbr pangap_ptat
-xiptat vdd vss vbp vbq vbqc iptat_sense pangap_iptat
+xptat vdd vss vbp vbpc vbn vbnc vbps ptat_sense preset_n vbr pd pd_n pangap_ptat
+xiptat vdd vss vbp vbq vbqc iptat_sense pd_n pangap_iptat
 
 * vbe1
 xvbe1 vdd vss vbp vbpc vbq vbqc
 + trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref pd pd_n
++ pangap_vbe1
 
 * summing stack
 xstage1 vdd vss vbps vbpc vbe out1 k1 sense1 pangap_dvbe
@@ -30,4 +31,6 @@ cwire_vbqc vbqc vss 30f
 cwire_vbr vbr vss 20f
 cwire_preset_n preset_n vss 20f
 cwire_vbe vbe vss 15f
+cwire_pd pd vss 30f
+cwire_pd_n pd_n vss 30f
 .ends

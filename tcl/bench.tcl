@@ -6,7 +6,7 @@ namespace eval pangap::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# the macro on a stiff supply, trim pins from the fixture
+# the macro on a stiff supply, trim pins and enable from the fixture's logic supply
 proc pangap::bench::deck {path title header control} {
     variable root
     set out [open $path w]
@@ -14,12 +14,13 @@ proc pangap::bench::deck {path title header control} {
     foreach line $header {
         puts $out $line
     }
-    foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice benches/options.spice} {
+    foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice benches/enabled.spice
+            benches/options.spice} {
         puts $out ".include [file join $root $file]"
     }
     puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out "xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0"
-    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap"
+    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n pangap"
     puts $out ".control\n$control\n.endc\n.end"
     close $out
 }
@@ -104,7 +105,7 @@ proc pangap::bench::typical {folder} {
             cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
         lappend header ".lib [file join $kit models $file] $section"
     }
-    lappend header ".option seed=1" ".temp 27" ".param vdd=3.3"
+    lappend header ".option seed=1" ".temp 27" ".param vdd=3.3" ".param vlogic=1.2"
     foreach cell {pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe} {
         lappend header ".include [file join $root build netlist $cell.spice]"
     }

@@ -292,18 +292,24 @@ namespace eval pangap::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# trim pins driven from two code sources through 1 k, so alter can step the codes
+# logic pins from vlogic: trim pins from two code sources through 1 k, so alter can step the codes,
+# enable high through 1 k and ready_n pulled up through 100 k
 proc pangap::model::pin_lines {} {
     set lines [list "vslope slope 0 16" "vcurv curv 0 {curv}"]
     foreach {pin source bits} {trim_slope slope 5 trim_curv curv 4} {
         for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
             set low [expr {2**$bit}]
             set high [expr {2**($bit + 1)}]
-            lappend lines "b${pin}_$bit ${pin}_${bit}_drive 0 v = {vdd}*(floor((v($source) + 0.5)/$low) - 2*floor((v($source) + 0.5)/$high))"
+            lappend lines "b${pin}_$bit ${pin}_${bit}_drive 0 v = {vlogic}*(floor((v($source) + 0.5)/$low) - 2*floor((v($source) + 0.5)/$high))"
             lappend lines "r${pin}_$bit ${pin}_$bit ${pin}_${bit}_drive 1k"
         }
     }
-    return $lines
+    return [concat $lines [logic_lines]]
+}
+
+proc pangap::model::logic_lines {} {
+    return [list "venable enable_drive 0 {vlogic}" "renable enable enable_drive 1k" \
+        "vpullup pullup 0 {vlogic}" "rpullup ready_n pullup 100k"]
 }
 
 # bias cells and vbe1 as in pangap_core; with stack, the four stages fed from a copy of vbe
@@ -316,10 +322,11 @@ proc pangap::model::block_deck {path header curv stack control} {
     puts $out ".param curv=$curv"
     puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out [join [pin_lines] \n]
-    puts $out "xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pangap_ptat"
-    puts $out "xiptat vdd 0 vbp vbq vbqc vbq pangap_iptat"
+    set vref [expr {$stack ? "out4" : "vref"}]
+    puts $out "xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pd pd_n pangap_ptat"
+    puts $out "xiptat vdd 0 vbp vbq vbqc vbq pd_n pangap_iptat"
     puts $out "xvbe1 vdd 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0"
-    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n pangap_vbe1"
+    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n $vref pd pd_n pangap_vbe1"
     puts $out "cwire_vbp vbp 0 20f\ncwire_vbps vbps 0 40f\ncwire_vbpc vbpc 0 50f\ncwire_vbq vbq 0 30f"
     puts $out "cwire_vbqc vbqc 0 30f\ncwire_vbr vbr 0 20f\ncwire_preset_n preset_n 0 20f\ncwire_vbe vbe 0 15f"
     puts $out "iprobe 0 vbe dc 0 ac 0"
@@ -330,24 +337,34 @@ proc pangap::model::block_deck {path header curv stack control} {
         puts $out "xstage2 vdd 0 vbps vbpc out1 out2 k2 k2 pangap_dvbe"
         puts $out "xstage3 vdd 0 vbps vbpc out2 out3 k3 k3 pangap_dvbe"
         puts $out "xstage4 vdd 0 vbps vbpc out3 out4 k4 k4 pangap_dvbe"
-        puts $out "iload out4 0 0\ncload out4 0 2p"
+        puts $out "iload out4 0 0"
     }
+    puts $out "c$vref $vref 0 2p"
     puts $out ".control\nset numdgt = 12\n[join $control \n]\n.endc\n.end"
     close $out
 }
 
-# the verilog-a model in the pangap fixture
+# the verilog-a model with every logic pin from vlogic, trim pins through 1 k
 proc pangap::model::model_deck {path header osdi parameters control} {
     variable root
     set out [open $path w]
     puts $out "pangap model"
     puts $out [join $header \n]
-    puts $out ".include [file join $root benches fixture.spice]"
     puts $out ".include [file join $root benches options.spice]"
+    puts $out ".param slope=16 curv=12"
     puts $out "vsupply vdd 0 {vdd} ac 0"
+    foreach {pin code bits} {trim_slope slope 5 trim_curv curv 4} {
+        for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+            set low [expr {2**$bit}]
+            set high [expr {2**($bit + 1)}]
+            puts $out "v${pin}_$bit ${pin}_${bit}_drive 0 {vlogic*(floor($code/$low) - 2*floor($code/$high))}"
+            puts $out "r${pin}_$bit ${pin}_$bit ${pin}_${bit}_drive 1k"
+        }
+    }
+    puts $out [join [logic_lines] \n]
     puts $out "ndut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0"
-    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 pangap_fit"
-    puts $out "iload vref 0 0"
+    puts $out "+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 enable ready_n pangap_fit"
+    puts $out "iload vref 0 0\ncload vref 0 2p"
     set line ".model pangap_fit pangap"
     dict for {name value} $parameters {
         append line "\n+ $name=$value"

@@ -234,4 +234,108 @@ test simulate-broken {a deck that ngspice cannot run} -setup {
     removeDirectory simulate_broken
 } -returnCodes error -match glob -result {ngspice*broken.sp*}
 
+# decks
+
+test block-deck-vref {vbe1 pulls the stack's output down, or a node of its own without the stack} -setup {
+    set folder [makeDirectory block_deck]
+} -body {
+    set lines {}
+    foreach stack {1 0} {
+        set path [file join $folder stack$stack.sp]
+        pangap::model::block_deck $path {} 12 $stack {}
+        set channel [open $path r]
+        set deck [read $channel]
+        close $channel
+        regexp -line {^\+ .* preset_n (\S+ \S+ \S+ \S+ \S+) pangap_vbe1$} $deck -> pins
+        lappend lines $pins [regexp -line -inline {^c\S* \S+ 0 2p$} $deck]
+    }
+    return $lines
+} -cleanup {
+    removeDirectory block_deck
+} -result {{enable ready_n out4 pd pd_n} {{cout4 out4 0 2p}} {enable ready_n vref pd pd_n} {{cvref vref 0 2p}}}
+
+# the model in its deck, with the logic pins at 1.2 V
+
+set model_folder [makeDirectory model_run]
+set model_osdi [file join $model_folder pangap.osdi]
+set model_built [catch {exec openvaf [file join [file dirname $here] models pangap.va] -o $model_osdi 2>@1} openvaf_message]
+
+# ngspice runs the model with its own parameters at 3.3 V
+proc model_run {name celsius control wanted} {
+    if {$::model_built != 0} {
+        error "openvaf failed: $::openvaf_message"
+    }
+    set path [file join $::model_folder $name.sp]
+    set header [list ".param vdd=3.3 vlogic=1.2" ".temp $celsius"]
+    pangap::model::model_deck $path $header $::model_osdi {} [concat {{set num_threads = 1}} $control]
+    pangap::bench::run $path $wanted
+}
+
+proc show {name expression} {
+    list "let $name = $expression" "print $name"
+}
+
+test model-enable-high {enable high gives VREF and pulls ready_n low} -body {
+    set values [model_run enable_high 27 [list op {*}[show vref v(vref)] {*}[show ready_n v(ready_n)] \
+        {*}[show pullup -i(vpullup)]] {vref ready_n pullup}]
+    dict with values {
+        list [expr {$vref > 1.0 && $vref < 1.15}] [expr {$ready_n < 0.05}] [near $pullup [expr {(1.2 - $ready_n)/100e3}] 1e-6]
+    }
+} -result {1 1 1}
+
+test model-enable-low {enable low pulls VREF to vss, releases ready_n and leaves the supply current at ioff} -body {
+    set values [model_run enable_low 27 [list "alter venable dc = 0" op {*}[show vref v(vref)] \
+        {*}[show ready_n v(ready_n)] {*}[show pullup -i(vpullup)] {*}[show supply -i(vsupply)]] \
+        {vref ready_n pullup supply}]
+    dict with values {
+        list [expr {abs($vref) < 1e-6}] [near $ready_n 1.2 1e-9] [expr {abs($pullup) < 1e-15}] [expr {abs($supply) < 1e-12}]
+    }
+} -result {1 1 1 1}
+
+test model-enable-levels {enable reads high at 1.08 V and low at 0.12 V} -body {
+    set values [model_run enable_levels 27 [list \
+        "alter venable dc = 1.08" op {*}[show high v(vref)] {*}[show high_pullup -i(vpullup)] \
+        "alter venable dc = 0.12" op {*}[show low v(vref)] {*}[show low_pullup -i(vpullup)]] \
+        {high high_pullup low low_pullup}]
+    dict with values {
+        list [expr {$high > 1.0}] [expr {$high_pullup > 10e-6}] [expr {abs($low) < 1e-6}] [expr {abs($low_pullup) < 1e-15}]
+    }
+} -result {1 1 1 1}
+
+test model-unpowered {ready_n is released without a supply, with enable high} -body {
+    set values [model_run unpowered 27 [list "alter vsupply dc = 0" op {*}[show pullup -i(vpullup)]] pullup]
+    expr {abs([dict get $values pullup]) < 1e-15}
+} -result 1
+
+# each trim pin at a logic level against the same pin at vdd or 0 V, at 85 C, where trim_curv moves
+# VREF. A receiver that compares with half of vdd would take 1.08 V as low.
+proc pin_levels {name level hard} {
+    set control [list "alterparam slope=0" "alterparam curv=0" reset]
+    set wanted {}
+    foreach pin {trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
+            trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0} {
+        lappend control "alter v${pin} dc = $level" op {*}[show ${pin}_level v(vref)] \
+            "alter v${pin} dc = $hard" op {*}[show ${pin}_hard v(vref)] \
+            "alter v${pin} dc = [expr {3.3 - $hard}]" op {*}[show ${pin}_other v(vref)] \
+            "alter v${pin} dc = 0"
+        lappend wanted ${pin}_level ${pin}_hard ${pin}_other
+    }
+    set values [model_run $name 85 $control $wanted]
+    set result {}
+    foreach {level hard other} [dict values $values] {
+        lappend result [expr {abs($level - $hard) < 1e-6 && abs($other - $hard) > 1e-4}]
+    }
+    return $result
+}
+
+test model-trim-high {every trim pin reads high at 1.08 V} -body {
+    pin_levels trim_high 1.08 3.3
+} -result {1 1 1 1 1 1 1 1 1}
+
+test model-trim-low {every trim pin reads low at 0.12 V} -body {
+    pin_levels trim_low 0.12 0
+} -result {1 1 1 1 1 1 1 1 1}
+
+removeDirectory model_run
+
 cleanupTests

@@ -16,9 +16,11 @@ from PIL import Image
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "pangap.limits.toml")
-FIGURES = ("vref_temp", "noise_density", "psrr", "startup", "trim_step")
+FIGURES = ("vref_temp", "noise_density", "psrr", "startup", "trim_step", "enable_timing")
 CODES = 32
 STARTUP_RAMP = 1e-5
+ENABLE_CYCLE = 1
+SUPPLY_DIP = 3
 WIDTH, HEIGHT, DPI = 8, 5, 100
 
 
@@ -203,6 +205,33 @@ def load_startup(run, corners):
     return curves, netlist_source(folders)
 
 
+def load_enable_timing(run, corners):
+    panels = {ENABLE_CYCLE: [], SUPPLY_DIP: []}
+    folders = []
+    for corner in corners:
+        runs = bench_runs(run, "enable", corner)
+        for sequence, curves in panels.items():
+            chosen = [(found, folder) for found, folder in runs if found.get("seq") == sequence]
+            if not chosen:
+                raise InputError(f"{os.path.join(run, 'spec', 'enable')}: no run at {corner} with seq_{sequence}")
+            for found, folder in sorted(chosen, key=lambda item: item[0].get("temp", math.nan)):
+                path = os.path.join(folder, "enable_wave.txt")
+                columns = read_table(path, 8)
+                time = columns[0]
+                if any(columns[index] != time for index in (2, 4, 6)):
+                    raise InputError(f"{path}: the time columns differ")
+                log = os.path.join(folder, "run.log")
+                if sequence == ENABLE_CYCLE:
+                    note = f"settled {printed(log, 'enable_settle_us'):.1f} us after enable"
+                else:
+                    note = f"ready_n low {printed(log, 'ready_fall_us'):.1f} us after the dip"
+                temperature = f"{found['temp']:.0f} C" if "temp" in found else corner
+                curves.append((f"{corner}, {temperature}, {note}", [value * 1e6 for value in time],
+                               columns[1], columns[3], columns[5], columns[7]))
+                folders.append(folder)
+    return panels, netlist_source(folders)
+
+
 def load_trim_step(path):
     code, vbe1, vref = read_table(path, 3)
     if sorted(code) != list(range(CODES)):
@@ -229,6 +258,10 @@ def finish(figure, axes, path):
         each.grid(True, which="both", linewidth=0.4, alpha=0.5)
     axes.legend(fontsize=7)
     figure.tight_layout()
+    save(figure, path)
+
+
+def save(figure, path):
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
@@ -289,6 +322,35 @@ def draw_startup(data, label, path):
     finish(figure, bottom, path)
 
 
+def draw_enable_timing(data, label, path):
+    panels, source = data
+    figure, grid = plt.subplots(4, 2, sharex="col", figsize=(WIDTH, HEIGHT), dpi=DPI)
+    figure.suptitle(f"Enable cycle and supply dip\n{source}; {label}", fontsize=9)
+    windows = {ENABLE_CYCLE: ("enable low from 40 to 60 us", 35, 90, (40, 60)),
+               SUPPLY_DIP: ("vdd at 1.0 V from 41 to 61 us", 35, 100, (40, 62))}
+    names = ("vdd (V)", "enable (V)", "VREF (V)", "ready_n (V)")
+    for column, sequence in enumerate((ENABLE_CYCLE, SUPPLY_DIP)):
+        title, start, end, marks = windows[sequence]
+        curves = panels[sequence]
+        grid[0, column].set_title(title, fontsize=8)
+        for (name, time, *traces), colour in zip(curves, colours(len(curves))):
+            for row, trace in enumerate(traces):
+                grid[row, column].plot(time, trace, color=colour, linewidth=0.8, label=name)
+        for row, axes in enumerate(grid[:, column]):
+            axes.set_xlim(start, end)
+            axes.tick_params(labelsize=7)
+            for mark in marks:
+                axes.axvline(mark, color="grey", linestyle=":", linewidth=0.8)
+            if column == 0:
+                axes.set_ylabel(names[row], fontsize=7)
+        grid[3, column].set_xlabel("time (us)", fontsize=8)
+        grid[2, column].legend(fontsize=5)
+    for each in figure.axes:
+        each.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    figure.tight_layout()
+    save(figure, path)
+
+
 def draw_trim_step(data, label, path):
     steps, vbe1, vref = data
     figure, axes = new_axes("Slope trim step at 27 C, design trim_curv, tt_27c_3v3",
@@ -331,6 +393,7 @@ def main():
         "noise_density": lambda: load_spectra(run, corners, "noise", "noise_density", 1e9),
         "psrr": lambda: load_spectra(run, corners, "psrr", "psrr_curve", 1.0),
         "startup": lambda: load_startup(run, corners),
+        "enable_timing": lambda: load_enable_timing(run, corners),
         "trim_step": lambda: load_trim_step(
             arguments.dac_table or os.path.join(run, "spec", "model", "tt_27c_3v3", "dac_table.txt")),
     }
@@ -356,6 +419,8 @@ def main():
             draw_spectra(data, label, path, "Supply rejection, vdd to VREF", "PSRR (dB)", False)
         elif name == "startup":
             draw_startup(data, label, path)
+        elif name == "enable_timing":
+            draw_enable_timing(data, label, path)
         else:
             draw_trim_step(data, dac_label, path)
         print(f"plots: wrote {path}")

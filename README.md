@@ -10,8 +10,11 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its
   │ ptat     │──▶│ iptat    │──▶│ vbe1      │──▶│ dvbe  │▶ .. ▶│ dvbe  │──▶ vref
   │ ΔVBE/R,  │   │ VBE/rppd │   │ npn diode │   │ x1    │      │ x4    │    (2 pF)
   │ start-up │──▶│ loop     │   │ mix + DAC │   └───────┘      └───────┘
-  └──────────┘   └──────────┘   └───────────┘     ▲ filtered bias vbps from ptat
-                          trim_curv[3:0] ┘└ trim_slope[4:0]
+  └────▲─────┘   └────▲─────┘   │ receivers,│     ▲ filtered bias vbps from ptat
+       │  pd, pd_n    │         │ timer,    │──▶ ready_n (open drain)
+       └──────────────┴─────────│ ready     │
+                                └───────────┘
+             trim_curv[3:0], trim_slope[4:0], enable (1.2 V logic) ┘
 ```
 
 ## Results
@@ -43,7 +46,7 @@ The crossings of the corners and the long mismatch runs are recorded in doc/desi
 
 ## Model
 
-models/pangap.va is a Verilog-A model of the whole macro for OpenVAF, with the pins of the subcircuit pangap. It gives VREF as VBE1 + Σ stage_k + V_os, where VBE1 = NF(T)·VT·ln(I1/IS(T)) follows the diode law of the npn13G2 card with NF(T) = NF0·(1 + TNF·(T - TNOM)), I1 = D(trim_slope)·[(1 - x)·I_PTAT(T) + x·I_IPTAT(T)] with x = trim_curv/32, and each stage is a quadratic in temperature. VREF is driven through the output resistance of the last stage (about 6.8 kΩ), and the output carries white and 1/f noise. The trim pins are read against half of vdd. The VBE1 part of the noise is a current that scales with I1 into the diode's conductance and the capacitance on vbe, so its pole moves with the slope code as in the circuit. The model has no start-up and no supply dependence, and its stack noise has no pole other than that of its output resistance with the load, so start-up, PSRR and noise above 100 kHz are the transistors' figures in the datasheet, not the model's.
+models/pangap.va is a Verilog-A model of the whole macro for OpenVAF, with the pins of the subcircuit pangap. It gives VREF as VBE1 + Σ stage_k + V_os, where VBE1 = NF(T)·VT·ln(I1/IS(T)) follows the diode law of the npn13G2 card with NF(T) = NF0·(1 + TNF·(T - TNOM)), I1 = D(trim_slope)·[(1 - x)·I_PTAT(T) + x·I_IPTAT(T)] with x = trim_curv/32, and each stage is a quadratic in temperature. VREF is driven through the output resistance of the last stage (about 6.8 kΩ), and the output carries white and 1/f noise. The trim pins and enable are read against a logic threshold of 0.6 V (parameter vth), between the 0.12 V and 1.08 V levels of the 1.2 V logic, whatever vdd is. VREF and ready_n follow enable with no delay: with enable low VREF is driven to vss, ready_n is released and the model draws no supply current, and with enable high ready_n is a resistance to vss (parameter ron, fitted from the transistors' ready_n against its 100 kΩ pull-up) while the supply is up. OpenVAF has no working timer or transition filter, so the model has no wake-up time; the transistors' wake-up is in the datasheet. The VBE1 part of the noise is a current that scales with I1 into the diode's conductance and the capacitance on vbe, so its pole moves with the slope code as in the circuit. The model has no start-up and no supply dependence, and its stack noise has no pole other than that of its output resistance with the load, so start-up, PSRR and noise above 100 kHz are the transistors' figures in the datasheet, not the model's.
 
 Its parameters are not typed in anywhere. The model bench (benches/model.tcl) fits them at the corner of its run from block runs of the bias cells, VBE1 and the four extracted stages, compiles the model with openvaf, and compares it with the transistors. A sign-off run leaves the fitted parameters in build/signoff/pangap/spec/model/tt_27c_3v3/model.params, one `name value` a line. For a system simulation, compile the model and put those values on the model line:
 
@@ -54,7 +57,7 @@ openvaf models/pangap.va -o pangap.osdi
 .control
 pre_osdi pangap.osdi
 .endc
-nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 pangap_tt
+nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 enable ready_n pangap_tt
 .model pangap_tt pangap nf0=1.0234 tnf=1.675e-4 ...   $ every line of model.params
 ```
 
@@ -67,10 +70,12 @@ nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 pangap_tt
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | also the substrate |
 | vref | output | about 1.043 V into a 2 pF, high-impedance load |
-| trim_slope[4:0] | input, static, 0 or vdd | slope trim; code 16 is the design centre, one step moves VREF by 2.28 to 2.30 mV at 27 C |
-| trim_curv[3:0] | input, static, 0 or vdd | IPTAT share of the VBE1 current, x = code/32; the design value is 12 |
+| trim_slope[4:0] | input, static, 1.2 V logic | slope trim; code 16 is the design centre, one step moves VREF by 2.28 to 2.30 mV at 27 C |
+| trim_curv[3:0] | input, static, 1.2 V logic | IPTAT share of the VBE1 current, x = code/32; the design value is 12 |
+| enable | input, 1.2 V logic | high runs the macro, low powers it down |
+| ready_n | output, open drain | pulled low only while VREF is valid; pulled up outside the macro to the logic supply |
 
-The trim pins drive switch gates directly and have no pull-downs, so they must be driven. In the netlists the buses are written as single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
+Every control input is received at the kit's 1.2 V logic levels on the 3.3 V supply, high at 1.08 V or more and low at 0.12 V or less: enable by an hv NMOS against a rhigh pull-up and a Schmitt trigger, each trim pin by an hv NMOS against a PMOS load from the core's mirror line, which draws at most 2 µA for each high bit with enable high and nothing with enable low. The inputs have no pull-downs, so they must be driven, and the trim code is loaded before enable rises. In the netlists the buses are written as single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 
 ## Trim
 

@@ -51,10 +51,12 @@ The limits that the specification sets on these figures are given in the README'
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | ground and substrate |
 | vref | analog output | reference voltage; drive a capacitive, high-impedance load (a MOS gate or a buffer input) |
-| trim_slope[4:0] | digital input, static | slope trim code; 16 is the design centre |
-| trim_curv[3:0] | digital input, static | curvature mix x = code/32; tie to 12 (1100) |
+| trim_slope[4:0] | digital input, static, 1.2 V logic | slope trim code; 16 is the design centre |
+| trim_curv[3:0] | digital input, static, 1.2 V logic | curvature mix x = code/32; drive to 12 (1100) |
+| enable | digital input, 1.2 V logic | high runs the macro, low powers it down |
+| ready_n | open-drain output | low only while VREF is within 1 % of its settled value; pull it up to the logic supply outside the macro |
 
-Each trim input drives MOS gates only (switches and inverters), so it draws no current. It has no pull resistor, so it must be tied or driven to vdd or vss (for example from fuses or a register on vdd). Inputs must be static while VREF is used. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
+Every control input is received on the 3.3 V supply at the levels of the kit's 1.2 V logic: high at 1.08 V or more, low at 0.12 V or less. It has no pull resistor, so it must be driven (for example from a register or fuses read into one at 1.2 V). A trim input draws at most 2 µA for each high bit with enable high (an hv NMOS against a PMOS load taken from the core's mirror line) and nothing with enable low, when its receiver output is held at vss. The enable receiver draws about 1 µA with enable high (an hv NMOS against a 2.4 MΩ pull-up, followed by a Schmitt trigger) and nothing with enable low. A register that resets to zero gives slope code 0 until it is loaded, so load the trim code before enable rises, and keep the trim inputs static while VREF is used. ready_n is an hv NMOS whose gate is held to vss by 2 MΩ, so it is released whenever the macro is off, unpowered or settling; a 100 kΩ pull-up to the 1.2 V supply draws no current while the macro sleeps. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 
 ## Output
 
@@ -116,4 +118,4 @@ The four summing stages are drawn (layout/pangap_dvbe.tcl, Magic). One stage mea
 
 ## Model
 
-models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.034 mV over -40 to 85 C at the trimmed code, within 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.3 % in noise at 100 kHz at slope codes 16, 0 and 31. The VBE1 part of its noise has the pole of the diode's conductance with the capacitance on vbe, which moves with the slope code. It has no start-up and no supply dependence. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.
+models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.034 mV over -40 to 85 C at the trimmed code, within 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.3 % in noise at 100 kHz at slope codes 16, 0 and 31. The VBE1 part of its noise has the pole of the diode's conductance with the capacitance on vbe, which moves with the slope code. It reads the trim pins and enable against 0.6 V. VREF and ready_n follow enable with no delay, because OpenVAF has no working timer or transition filter, so the model has no wake-up time, no start-up and no supply dependence but the release of ready_n without a supply. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.

@@ -198,3 +198,39 @@ Both long runs use the extracted stages and the present DAC, as the sign-off run
 `make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml). Every sample starts and settles. Settling takes 8.3 to 9.8 µs at -40 C and 7.3 to 10.7 µs at 85 C, against 20 µs. The settled VREF lies between 1.034 and 1.059 V at -40 C and between 1.028 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch and the filter presets at most 7.9e-4 % of the VBE1 diode current after settling.
 
 The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.1 codes of the 200-sample run, code 0 lies 2.3 sigma below it, so about 1 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
+
+## Power-down, enable and ready
+
+enable and ready_n, the receivers of the nine trim pins and the power-down switches were built in the three bias cells (architecture, sections Pins and Power-down and ready). The attempts and failures below were run on copies of the enable, op and noise decks of `signoff sim`, on the schematic bias cells and the extracted stages, unless stated.
+
+A first prototype named the nodes of the ready NAND's NMOS stack nd1 to nd3. nd1 was already the node of the slope DAC's x 2^(1/2) diode in pangap_vbe1, so the NAND stack shorted it and VREF moved. The stack nodes are now nand_1 to nand_3. Power-down switches of 0.5 µm length and a Schmitt trigger of 0.5 µm devices stopped transients with "timestep too small" at the instant they switched. The switches on the bias lines are now 1 by 4 µm and the Schmitt devices 1 by 2 µm. A first ready delay of 13 by 13 µm of MIM let ready_n fall while VREF was still 0.9 % from its final value at tt, 27 C; DLC is now 18 by 18 µm.
+
+The architecture latches the timer's lift until the timer node is full. Three latches were drawn and each stopped the DC operating point of the enable-high decks, which every noise, PSRR, stability, trim and model run needs (`op` at slope code 31 with trim_curv 15, tt_27c_3v3; gmin and source stepping failed).
+
+| attempt | latch | operating point, enable high |
+|---|---|---|
+| 1 | NOR latch set by enable low and cleared by a full detector on the timer node | fails at code 31, trim_curv 15; also at code 16 without a shunt at every node |
+| 2 | set node pulled up by enable low and cleared by full and enable, held by its capacitance | fails at codes 0 and 31 |
+| 3 | one-shot: set node pulled up by enable low, leaking through 2.7 MΩ, read by a Schmitt trigger | fails at codes 0 and 31 |
+| 4 | no latch: the power-down follows the Schmitt trigger's output through a slow chain | converges at codes 0, 16 and 31 |
+
+The fourth is built. A pulse that the receiver passes therefore lifts the timer for as long as it lasts, and the enable bench sweeps the pulse width across the receiver's delay to see what a partial lift does to VREF while ready_n is low (rows ready_vref_error and ready_delay). The latch of the architecture stays unbuilt, and the width sweep stands in for it (design review, DR44).
+
+With enable low, ngspice finds no operating point at all, with or without a 1e-12 S shunt at every node, with node sets on the logic, or as a DC sweep of the supply from 0 V. The off-current row therefore reads the supply current after 1 s of simulated time in power-down, and the bench prints its change over the last half second.
+
+The first transients of the power-down stopped with "timestep too small" in Q1 of the PTAT core or Q1 of the fourth stage, 0.2 to 0.3 µs after enable fell, at tt, -40 and 85 C and at ss_m40c_3v0 (enable bench; tt_27c_3v3 at 27 C passed). The changes below were tried on copies of the enable deck at tt_27c_3v3, -40 C, run to 170 µs, which holds three power-downs, and then on every run of the bench.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | S1 switched off at its gate | st rose from 0.04 to 2.2 V as pd rose, through the gate of the 1 by 40 µm S1, and the start-up pulled vbp down during the power-down; stops at 40.28 µs |
+| 2 | S1 switched off by a series PMOS at its source (S1S) | st stays at 0.04 V; stops at 40.28 µs |
+| 3 | pd and pd_n inverters 0.5 by 4 µm, so the switch gates move in tens of ns | passes the first power-down, stops at 165.3 µs |
+| 4 | the anodes of the core's diodes and vbe pulled to vss in power-down (SDE1, SDD1, SDE8, SDVB), not left to decay | passes two power-downs, stops at 140.3 µs in the fourth stage |
+| 5 | attempts 2 to 4, with 1e-12 S at every node and 1e-10 S across every junction in the enable deck | runs to its end in 202 s; over all 24 transient runs of the bench, 9 stop, 5 of them in sequence 1 at its first power-down |
+| 6 | attempt 5 with the bias-line switches 1 by 16 µm, so the cores wind down over a microsecond | the deck of attempt 5 now stops at 40.33 µs; 5 of 6 runs of sequence 1 stop |
+| 7 | attempt 5 with the timer's lift and the anode clamps delayed by 0.7 µs behind the bias switches | 4 of 6 runs of sequence 1 stopped at a power-down; the other two were ended before they finished |
+| 8 | attempt 5 with ngspice's first-order integration (maxord = 1) | none of eight failing runs stopped in 260 s, but they had reached only 11 to 40 µs of 100 to 210 µs, too slow for CI |
+
+Neither the shunt and gmin alone, nor reltol = 1e-3 with a 1e-11 S shunt (stops in the ramp), nor itl4 = 100, nor trap in place of gear, nor cshunt = 1e-15 or 1e-14 F carried the failing power-downs; each change moved the stop to another run. A copy of the kit's HBT files outside the project, with selft set to 0, stopped at the same instants; whether the setting took effect was not confirmed, since one npn13G2 at 7.7 mA gave the same VBE with either file. The fifth attempt is built: the stops look like the card's numerics at the instant the cores switch off, and the circuit waveforms up to each stop (enable, pd, the bias lines, the core's nodes) move smoothly. The rows that need a stopped run stay open in signoff/pending with the figures of the runs that finish.
+
+The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
