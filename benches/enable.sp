@@ -3,11 +3,8 @@ pangap enable bench: power-down, enable sequences, supply dip and sag, and the r
 .include netlist/pangap.spice
 .include benches/fixture.spice
 .include benches/options.spice
+.include benches/shunt.spice
 .param seq=1
-
-* as the cores switch off, the npn13G2 card stalls the step control at some corners unless every
-* node has 1e-12 S to ground and every junction 1e-10 S across it; 1 pA on VREF, 0.1 nA a junction
-.options rshunt=1e12 gmin=1e-10
 .csparam seq={seq}
 
 rsupply supply vdd 10

@@ -4,6 +4,7 @@ pangap noise bench: output noise at the design codes and at the lowest slope cod
 .include benches/fixture.spice
 .include benches/enabled.spice
 .include benches/options.spice
+.include benches/shunt.spice
 
 vsupply supply 0 {vdd} ac 0
 rsupply supply vdd 10

@@ -4,6 +4,7 @@ pangap op bench: power-up transient, then the settled operating point
 .include benches/fixture.spice
 .include benches/enabled.spice
 .include benches/options.spice
+.include benches/shunt.spice
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

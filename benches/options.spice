@@ -3,6 +3,3 @@
 * tolerance of 1 instead of 7 carries every crossing; with reltol at 1e-4 an operating point
 * at ff, 85 c can also need more than the default 100 newton iterations
 .options method=gear reltol=1e-4 trtol=1 itl1=1000
-* with the control logic, operating points at -40 c (the model bench's block deck) stop in gmin and
-* source stepping unless every node has 1e-12 s to ground, which adds 1 pa to vref
-.options rshunt=1e12

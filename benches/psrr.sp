@@ -4,6 +4,7 @@ pangap psrr bench: small-signal supply rejection at the design codes and at the 
 .include benches/fixture.spice
 .include benches/enabled.spice
 .include benches/options.spice
+.include benches/shunt.spice
 
 vsupply supply 0 {vdd} ac 1
 rsupply supply vdd 10

@@ -3,6 +3,7 @@ pangap stability bench: loop gain at each joint of pangap_core by voltage inject
 .include benches/fixture.spice
 .include benches/enabled.spice
 .include benches/options.spice
+.include benches/shunt.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10

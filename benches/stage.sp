@@ -3,6 +3,7 @@ pangap stage bench: the first summing stage on the real bias, loaded by the seco
 .include $ROOT/build/netlist/pangap_iptat.spice
 .include $ROOT/build/netlist/pangap_vbe1.spice
 .include $ROOT/benches/options.spice
+.include $ROOT/benches/shunt.spice
 
 * bias cells and vbe1 on the supply, the two stages on a supply of their own
 vsupply supply 0 {vdd}

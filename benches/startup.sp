@@ -4,6 +4,7 @@ pangap startup bench: supply ramp of tramp, settling of vref and release of the 
 .include benches/fixture.spice
 .include benches/enabled.spice
 .include benches/options.spice
+.include benches/shunt.spice
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

@@ -15,7 +15,7 @@ proc pangap::bench::deck {path title header control} {
         puts $out $line
     }
     foreach file {netlist/pangap_core.spice netlist/pangap.spice benches/fixture.spice benches/enabled.spice
-            benches/options.spice} {
+            benches/options.spice benches/shunt.spice} {
         puts $out ".include [file join $root $file]"
     }
     puts $out "vsupply vdd 0 {vdd} ac 0"

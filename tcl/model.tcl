@@ -319,6 +319,7 @@ proc pangap::model::block_deck {path header curv stack control} {
     puts $out "pangap model blocks"
     puts $out [join $header \n]
     puts $out ".include [file join $root benches options.spice]"
+    puts $out ".include [file join $root benches shunt.spice]"
     puts $out ".param curv=$curv"
     puts $out "vsupply vdd 0 {vdd} ac 0"
     puts $out [join [pin_lines] \n]

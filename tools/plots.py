@@ -19,7 +19,8 @@ LIMITS = os.path.join(ROOT, "signoff", "pangap.limits.toml")
 FIGURES = ("vref_temp", "noise_density", "psrr", "startup", "trim_step", "enable_timing")
 CODES = 32
 STARTUP_RAMP = 1e-5
-ENABLE_CYCLE = 1
+ENABLE_PULSE = 2
+STOPPED = "Timestep too small"
 SUPPLY_DIP = 3
 WIDTH, HEIGHT, DPI = 8, 5, 100
 
@@ -206,8 +207,10 @@ def load_startup(run, corners):
 
 
 def load_enable_timing(run, corners):
-    panels = {ENABLE_CYCLE: [], SUPPLY_DIP: []}
+    # the run of each sequence that ngspice carried to its end; one that stopped is left out and named
+    panels = {ENABLE_PULSE: [], SUPPLY_DIP: []}
     folders = []
+    stopped = []
     for corner in corners:
         runs = bench_runs(run, "enable", corner)
         for sequence, curves in panels.items():
@@ -215,21 +218,25 @@ def load_enable_timing(run, corners):
             if not chosen:
                 raise InputError(f"{os.path.join(run, 'spec', 'enable')}: no run at {corner} with seq_{sequence}")
             for found, folder in sorted(chosen, key=lambda item: item[0].get("temp", math.nan)):
+                log = os.path.join(folder, "run.log")
+                temperature = f"{found['temp']:.0f} C" if "temp" in found else corner
+                if STOPPED in read_text(log):
+                    stopped.append(f"{corner} {temperature} seq {sequence}")
+                    continue
                 path = os.path.join(folder, "enable_wave.txt")
                 columns = read_table(path, 8)
                 time = columns[0]
                 if any(columns[index] != time for index in (2, 4, 6)):
                     raise InputError(f"{path}: the time columns differ")
-                log = os.path.join(folder, "run.log")
-                if sequence == ENABLE_CYCLE:
-                    note = f"settled {printed(log, 'enable_settle_us'):.1f} us after enable"
-                else:
-                    note = f"ready_n low {printed(log, 'ready_fall_us'):.1f} us after the dip"
-                temperature = f"{found['temp']:.0f} C" if "temp" in found else corner
+                what = "the 250 ns pulse" if sequence == ENABLE_PULSE else "the dip"
+                note = f"ready_n low {printed(log, 'ready_fall_us'):.1f} us after {what}"
                 curves.append((f"{corner}, {temperature}, {note}", [value * 1e6 for value in time],
                                columns[1], columns[3], columns[5], columns[7]))
                 folders.append(folder)
-    return panels, netlist_source(folders)
+    for sequence, curves in panels.items():
+        if not curves:
+            raise InputError(f"{os.path.join(run, 'spec', 'enable')}: no run of seq_{sequence} ran to its end")
+    return panels, netlist_source(folders), stopped
 
 
 def load_trim_step(path):
@@ -323,13 +330,14 @@ def draw_startup(data, label, path):
 
 
 def draw_enable_timing(data, label, path):
-    panels, source = data
+    panels, source, stopped = data
     figure, grid = plt.subplots(4, 2, sharex="col", figsize=(WIDTH, HEIGHT), dpi=DPI)
-    figure.suptitle(f"Enable cycle and supply dip\n{source}; {label}", fontsize=9)
-    windows = {ENABLE_CYCLE: ("enable low from 40 to 60 us", 35, 90, (40, 60)),
+    left_out = f"; stopped, not drawn: {', '.join(stopped)}" if stopped else ""
+    figure.suptitle(f"Enable-low pulse and supply dip\n{source}; {label}{left_out}", fontsize=7)
+    windows = {ENABLE_PULSE: ("enable low for 250 ns at 190 us", 185, 215, (190, 190.25)),
                SUPPLY_DIP: ("vdd at 1.0 V from 41 to 61 us", 35, 100, (40, 62))}
     names = ("vdd (V)", "enable (V)", "VREF (V)", "ready_n (V)")
-    for column, sequence in enumerate((ENABLE_CYCLE, SUPPLY_DIP)):
+    for column, sequence in enumerate((ENABLE_PULSE, SUPPLY_DIP)):
         title, start, end, marks = windows[sequence]
         curves = panels[sequence]
         grid[0, column].set_title(title, fontsize=8)

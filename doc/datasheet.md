@@ -18,7 +18,7 @@ vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by t
 | | ss | wcs | wcs | wcs | 3.0 V | 85 C |
 | | tt | bcs | wcs | wcs | 3.0 V | -40 C |
 
-The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this version, both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
+The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on the circuit before the control pins were added (commit 307915f: no trim or enable receivers, trim pins at 0 V or vdd), which was not run again; both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -86,6 +86,26 @@ Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to
 The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.2 µs of the end of the ramp at every corner and crossing and at both temperature ends of each sign-off corner (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. The startup bench covers ramps from 0 V to the corner's supply only; brown-out and supply steps are not simulated.
 
 Supply rejection is at least 62.9 dB at DC and 57.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
+
+## Power-down and wake-up
+
+With enable low, every bias line goes to its off rail (vbp, vbpc, vbps, vbq, vbqc, vbr and p2d to vdd, vbn and vbnc to vss), the PTAT core's start-up pull-up is cut, the anodes of the core's diodes and of VBE1 and VREF are pulled to vss, the trim receiver outputs are held at vss, and the preset timer is lifted. The macro then draws leakage only: at most 0.26 µA at ff_85c_3v6, 85 C and 6 to 9 nA at tt and ss, with every trim bit low or every bit high, read 1 s after a power-up with enable low (enable bench, sequence 5; the figure includes 1 pA from each node's 1e-12 S simulator shunt). When enable rises, the start-up and the preset run as after a supply ramp.
+
+enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay: pulses of 30 to 150 ns change nothing in every run of the width sweep that finished (enable bench, sequence 2), a 190 ns pulse powers the macro down at ff_85c_3v6, -40 C and a 250 ns pulse at tt, -40 C, ss, 85 C and ff, -40 C, for as long as the pulse lasts, while at ss_m40c_3v0, -40 C even 250 ns changes nothing. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay re-arms the timer only in part: after the 250 ns pulse at ff_85c_3v6, -40 C VREF rises to 1.15 V for about 4 µs, with ready_n high throughout. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.76 V rising and 2.56 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.99 % of the logic supply until VREF is valid.
+
+| parameter | conditions | min | max | unit |
+|---|---|---|---|---|
+| supply current, enable low | every trim bit low or high, -40 and 85 C | 0.006 | 0.26 | µA |
+| enable receiver current | enable high | 0.72 | 1.92 | µA |
+| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or a supply dip | 6.4 | 19.5 | µs |
+| largest VREF error while ready_n is low | ramp, enable pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.98 | % |
+| current of a power-down switch with enable high | share of the branch it touches | | 0.0003 | % |
+
+The figures come from the runs of the enable bench that ngspice carries to their end: 16 of its 24 transient runs at the three corners, -40 and 85 C. The other eight stop with "timestep too small" in an npn13G2 instance as the cores switch off: every run of the 20 µs enable cycle with its 10 ns, 100 ns and 1 µs pulses and its slow enable edge (sequence 1), and the width sweep at 85 C at tt and ff. The time from enable to a settled VREF after a 20 µs cycle is therefore not measured on this circuit (8.1 µs at tt_27c_3v3, 27 C on an earlier state of it), and the rows of the enable bench stay open (README, Results). The plot below shows the 250 ns pulse and the supply dip at every corner where the run finished.
+
+![enable pulse and supply dip](plots/enable_timing.png)
+
+The Verilog-A model has no wake-up time: its VREF and ready_n follow enable at once (section Model).
 
 ## Curves
 

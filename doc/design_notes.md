@@ -203,7 +203,7 @@ The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) tri
 
 enable and ready_n, the receivers of the nine trim pins and the power-down switches were built in the three bias cells (architecture, sections Pins and Power-down and ready). The attempts and failures below were run on copies of the enable, op and noise decks of `signoff sim`, on the schematic bias cells and the extracted stages, unless stated.
 
-A first prototype named the nodes of the ready NAND's NMOS stack nd1 to nd3. nd1 was already the node of the slope DAC's x 2^(1/2) diode in pangap_vbe1, so the NAND stack shorted it and VREF moved. The stack nodes are now nand_1 to nand_3. Power-down switches of 0.5 µm length and a Schmitt trigger of 0.5 µm devices stopped transients with "timestep too small" at the instant they switched. The switches on the bias lines are now 1 by 4 µm and the Schmitt devices 1 by 2 µm. A first ready delay of 13 by 13 µm of MIM let ready_n fall while VREF was still 0.9 % from its final value at tt, 27 C; DLC is now 18 by 18 µm.
+A first prototype named the nodes of the ready NAND's NMOS stack nd1 to nd3. nd1 was already the node of the slope DAC's x 2^(1/2) diode in pangap_vbe1, so the NAND stack shorted it and VREF moved. The stack nodes are now nand_1 to nand_3. Power-down switches of 0.5 µm length and a Schmitt trigger of 0.5 µm devices stopped transients with "timestep too small" at the instant they switched. The switches on the bias lines are now 1 by 4 µm and the Schmitt devices 1 by 2 µm. A first ready delay of 13 by 13 µm of MIM let ready_n fall while VREF was still 0.9 % from its final value at tt, 27 C; DLC went to 18 by 18 µm, and then to 26 by 26 µm (below).
 
 The architecture latches the timer's lift until the timer node is full. Three latches were drawn and each stopped the DC operating point of the enable-high decks, which every noise, PSRR, stability, trim and model run needs (`op` at slope code 31 with trim_curv 15, tt_27c_3v3; gmin and source stepping failed).
 
@@ -230,7 +230,12 @@ The first transients of the power-down stopped with "timestep too small" in Q1 o
 | 6 | attempt 5 with the bias-line switches 1 by 16 µm, so the cores wind down over a microsecond | the deck of attempt 5 now stops at 40.33 µs; 5 of 6 runs of sequence 1 stop |
 | 7 | attempt 5 with the timer's lift and the anode clamps delayed by 0.7 µs behind the bias switches | 4 of 6 runs of sequence 1 stopped at a power-down; the other two were ended before they finished |
 | 8 | attempt 5 with ngspice's first-order integration (maxord = 1) | none of eight failing runs stopped in 260 s, but they had reached only 11 to 40 µs of 100 to 210 µs, too slow for CI |
+| 9 | attempt 5 with the ready delay DLC at 26 by 26 µm (below) | 5 of 24 runs stop |
 
-Neither the shunt and gmin alone, nor reltol = 1e-3 with a 1e-11 S shunt (stops in the ramp), nor itl4 = 100, nor trap in place of gear, nor cshunt = 1e-15 or 1e-14 F carried the failing power-downs; each change moved the stop to another run. A copy of the kit's HBT files outside the project, with selft set to 0, stopped at the same instants; whether the setting took effect was not confirmed, since one npn13G2 at 7.7 mA gave the same VBE with either file. The fifth attempt is built: the stops look like the card's numerics at the instant the cores switch off, and the circuit waveforms up to each stop (enable, pd, the bias lines, the core's nodes) move smoothly. The rows that need a stopped run stay open in signoff/pending with the figures of the runs that finish.
+Neither the shunt and gmin alone, nor reltol = 1e-3 with a 1e-11 S shunt (stops in the ramp), nor itl4 = 100, nor trap in place of gear, nor cshunt = 1e-15 or 1e-14 F carried the failing power-downs; each change moved the stop to another run. A copy of the kit's HBT files outside the project, with selft set to 0, stopped at the same instants; whether the setting took effect was not confirmed, since one npn13G2 at 7.7 mA gave the same VBE with either file.
+
+Attempt 3 then stopped the DC operating point of the trim bench's readings at tt_27c_3v3 (gmin and source stepping failed), and so did pd and pd_n driven through 540 kΩ of rhigh from full-size inverters: in gmin stepping a weakly driven pd is pulled to vss, the macro runs, and it must switch off as gmin falls. The inverters are back at 1 by 0.5 µm, and the built circuit is attempts 2 and 4 with the shunt and gmin of attempt 5 in the enable deck. On it, every run of sequence 1 (6) and 2 of the 6 runs of sequence 2 stop at a power-down, and the 16 runs that finish meet every row (signoff sim of the enable bench at the three corners, -40 and 85 C). The stops look like the card's numerics at the instant the cores switch off: the waveforms up to each stop (enable, pd, the bias lines and the core's nodes) move smoothly. The rows that need a stopped run stay open in signoff/pending with the figures of the runs that finish. The model bench's block deck then stopped at -40 C in gmin and source stepping; with 1e-12 S at every node it converged, so benches/shunt.spice sets that shunt for every deck of the circuit, with the 1e-10 S gmin of the enable deck (the decks of the Verilog-A model alone leave both out, so that a released ready_n draws nothing there). The first clean-clone CI run then found a trim mismatch sample whose operating point at 85 C failed and the 1 ms ramp at ss_m40c_3v0, -40 C stopped at 579 µs; both ran with the gmin added (VREF moved by 20 µV in the trim sample).
+
+With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip at ss_m40c_3v0, 85 C, while VREF was still 1.02 % from its settled value (71 µs). DLC is now 26 by 26 µm, 1 pF, and the same run gives 0.98 %; the longest time from the end of a ramp to ready_n falling rose to 19.5 µs (ss_m40c_3v0, -40 C).
 
 The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
