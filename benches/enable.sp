@@ -176,9 +176,16 @@ echo "switch_pct = $&switch_pct"
 let count = length(event_start)
 let k = 0
 while k < count
-  let t_from = event_start[k]
-  let t_to = event_end[k]
-  let kind = event_kind[k]
+  * ngspice reads a vector of one value as a scalar, which cannot be indexed
+  if count > 1
+    let t_from = event_start[k]
+    let t_to = event_end[k]
+    let kind = event_kind[k]
+  else
+    let t_from = event_start
+    let t_to = event_end
+    let kind = event_kind
+  end
   let inside = (time ge t_from)*(time le t_to)
   let at_end = vecmax(inside*index)
 
