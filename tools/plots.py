@@ -332,8 +332,8 @@ def draw_startup(data, label, path):
 def draw_enable_timing(data, label, path):
     panels, source, stopped = data
     figure, grid = plt.subplots(4, 2, sharex="col", figsize=(WIDTH, HEIGHT), dpi=DPI)
-    left_out = f"; stopped, not drawn: {', '.join(stopped)}" if stopped else ""
-    figure.suptitle(f"Enable-low pulse and supply dip\n{source}; {label}{left_out}", fontsize=7)
+    left_out = f"\nstopped, not drawn: {', '.join(stopped)}" if stopped else ""
+    figure.suptitle(f"Enable-low pulse and supply dip\n{source};\n{label}{left_out}", fontsize=7)
     windows = {ENABLE_PULSE: ("enable low for 250 ns at 190 us", 185, 215, (190, 190.25)),
                SUPPLY_DIP: ("vdd at 1.0 V from 41 to 61 us", 35, 100, (40, 62))}
     names = ("vdd (V)", "enable (V)", "VREF (V)", "ready_n (V)")

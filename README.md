@@ -19,24 +19,24 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on this version, which gave SIGNOFF PASS for both configurations. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+Every figure below comes from one run of `make signoff` on this version (the clean-clone run of .ci/run), which gave SIGNOFF OPEN for signoff/pangap.toml, with only the rows of signoff/pending open, and SIGNOFF PASS for signoff/pangap_dvbe.toml. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | output noise at 100 kHz | at most 60 nV/rtHz | 47.1 nV/rtHz | ss_m40c_3v0 | met, stages extracted |
 | integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.2 µVrms | ff_85c_3v6 | met, stages extracted |
-| box temperature coefficient after trim | at most 30 ppm/C | 6.8 ppm/C | ss_m40c_3v0 | met, stages extracted |
-| the same, stretch | at most 10 ppm/C | 6.8 ppm/C | ss_m40c_3v0 | met |
-| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.146 % | tt_27c_3v3 | met, stages extracted |
-| PSRR at DC | at least 55 dB | 64.3 dB | ff_85c_3v6 | met, stages extracted |
-| settling after a 10 µs ramp | at most 20 µs | 9.1 µs | ss_m40c_3v0, -40 C | met, stages extracted |
+| box temperature coefficient after trim | at most 30 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met, stages extracted |
+| the same, stretch | at most 10 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
+| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.132 % | tt_27c_3v3 | met, stages extracted |
+| PSRR at DC | at least 55 dB | 64.2 dB | ff_85c_3v6 | met, stages extracted |
+| settling after a 10 µs ramp | at most 20 µs | 9.5 µs | ss_m40c_3v0, -40 C | met, stages extracted |
 | settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met, stages extracted |
-| supply current | at most 400 µA | 269 µA | tt_27c_3v3 | met, stages extracted |
+| supply current | at most 400 µA | 281 µA | tt_27c_3v3 | met, stages extracted |
 | VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met, stages extracted |
 | sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met, stages extracted |
 | highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met, stages extracted |
 | phase margin of each buffer loop | at least 45 deg | 90.5 deg | ff_85c_3v6 | met, stages extracted |
-| model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.034 mV | tt_27c_3v3 | met, model against stages extracted |
+| model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.029 mV | tt_27c_3v3 | met, model against stages extracted |
 | supply current with enable low, every trim bit low or high, 1 s in power-down (project's own) | at most 1 µA | 0.26 µA | ff_85c_3v6, 85 C | met, stages extracted |
 | enable receiver current (project's own) | at most 5 µA | 1.92 µA in the 16 runs that finish | ff_85c_3v6, 85 C | open: 8 of 24 runs stop in ngspice |
 | VREF within 1 % after enable rises (project's own) | at most 20 µs | not measured: every run of the enable cycle stops in ngspice | | open |
@@ -46,7 +46,7 @@ Every figure below comes from one run of `make signoff` on this version, which g
 | time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 19.5 µs in the runs that finish | ss_m40c_3v0, -40 C | open: 8 of 24 runs stop in ngspice |
 | current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % in the runs that finish | ff_85c_3v6, 85 C | open: 8 of 24 runs stop in ngspice |
 
-The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.5 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.27 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.281 to 2.298 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
+The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.1 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.067 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.26 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.282 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
 
 Every row of the specification is met. signoff/pending, which CI prints, holds seven rows of the project's own, all from the enable bench, each with a reason that starts with 'tool:': 8 of the bench's 24 transient runs stop with "timestep too small" in an npn13G2 instance as the cores switch off, so those rows have no value there (enable_settle none at all, since every run of the enable cycle stops), while the 16 runs that finish meet every row (datasheet, Power-down and wake-up; design notes, Power-down, enable and ready). The latch of the timer's lift that the architecture asks for is not built, because each of three latches stopped the DC operating point of the benches; the enable bench's width sweep stands in for it. The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
 
@@ -121,6 +121,7 @@ The benches leave their curves in their run folders under build/signoff/pangap/s
 | psrr.png | psrr, psrr_curve_16.txt and psrr_curve_0.txt | supply rejection from 1 Hz to 10 MHz at slope codes 16 and 0 |
 | startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner |
 | trim_step.png | model, dac_table.txt at tt_27c_3v3 | VREF step between neighbouring slope codes at 27 C, for the VBE1 block run and the Verilog-A model |
+| enable_timing.png | enable, enable_wave.txt of sequences 2 and 3 | vdd, enable, VREF and ready_n around the 250 ns enable-low pulse and the supply dip, at each corner and temperature whose run finished; the runs that stopped are named in the title |
 | pangap_dvbe_layout.png | the GDS of `make layout` | the drawn summing stage |
 
 Each title names the netlists behind the curves and the run that made them. The script reads every file it needs before it writes any figure, and stops with the name of each file that is missing or malformed. The output of `signoff sim` is plotted by naming its folder, its corners and the figures it holds, for example `make plots PLOT_RUN=build/sim/tt PLOT_ARGS="--corners tt_27c_3v3 noise_density"`.

@@ -1,6 +1,6 @@
 # pangap: low-noise bandgap reference, IHP SG13G2
 
-pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.27 mA at the typical corner and at most 0.48 mA.
+pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.28 mA at the typical corner and at most 0.50 mA with enable high, and under 0.3 µA with enable low.
 
 ## Electrical characteristics
 
@@ -23,24 +23,24 @@ The figures at the sign-off corners are from `make signoff` (signoff run of sign
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VREF, design codes | trim_slope 16, at the corner's temperature | 1.042 | 1.043 | 1.055 | V | op bench; min at ss, -40 C, 3.0 V, bcs; max at tt, -40 C, 3.0 V, bcs resistors (crossings) |
-| VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0404 | 1.0430 | 1.0467 | V | trim bench, mismatch run |
-| VREF spread after trim | sigma/mean, 30 samples | | | 0.146 | % | trim bench, mismatch run |
-| box temperature coefficient after trim | -40 to 85 C | | 2.3 | 7.4 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings) |
-| the same over mismatch | 30 samples at tt_27c_3v3 | | | 7.5 | ppm/C | trim bench, mismatch run |
+| VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0395 | 1.0430 | 1.0454 | V | trim bench, mismatch run |
+| VREF spread after trim | sigma/mean, 30 samples | | | 0.132 | % | trim bench, mismatch run |
+| box temperature coefficient after trim | -40 to 85 C | | 2.2 | 7.4 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings); 6.7 at ss_m40c_3v0 |
+| the same over mismatch | 30 samples at tt_27c_3v3 | | | 7.1 | ppm/C | trim bench, mismatch run |
 | output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 53.5 | nV/rtHz | noise bench; max at ss, 85 C, 3.0 V (crossings) |
 | integrated output noise | 10 Hz to 100 kHz | | 18.9 | 22.0 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
-| PSRR | DC, slope codes 16 and 0 | 62.9 | 66.3 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
-| PSRR | 10 kHz, slope codes 16 and 0 | 57.1 | 58.2 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
-| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 7.1 | 9.2 | µs | startup bench; max at ss, -40 C, 3.6 V (crossings) |
+| PSRR | DC, slope codes 16 and 0 | 62.9 | 66.2 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
+| PSRR | 10 kHz, slope codes 16 and 0 | 57.1 | 58.1 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
+| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 6.5 | 9.5 | µs | startup bench; max at ss_m40c_3v0, -40 C |
 | the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner and crossing |
-| supply current | after start-up | 151 | 269 | 479 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
+| supply current | after start-up, enable high | 157 | 281 | 504 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
 | output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run, tt_27c_3v3; ss and ff from `make records` |
-| slope trim step | 27 C, neighbouring codes | 2.281 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.281 to 2.298) |
+| slope trim step | 27 C, neighbouring codes | 2.281 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.282 to 2.299) |
 | slope trim range about code 16 | 27 C, codes 0 and 31 | -36.7 | | +34.4 | mV | model bench, VBE1 block run, tt_27c_3v3 |
 | sum of the four ΔVBE stages | 27 C | | 444.1 | | mV | op bench, tt_27c_3v3 |
-| phase margin of the four stage buffers | | 86.6 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
-| model against transistors | VREF, -40 to 85 C, trimmed code | | 0.034 | | mV | model bench, tt_27c_3v3 |
-| model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.11 to 0.27 | | % | model bench, tt_27c_3v3 |
+| phase margin of the four stage buffers | | 86.6 | 91.2 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
+| model against transistors | VREF, -40 to 85 C, trimmed code | | 0.029 | | mV | model bench, tt_27c_3v3 |
+| model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.11 to 0.26 | | % | model bench, tt_27c_3v3 |
 
 The limits that the specification sets on these figures are given in the README's results table.
 
@@ -83,7 +83,7 @@ Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to
 
 ## Start-up and supply
 
-The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.2 µs of the end of the ramp at every corner and crossing and at both temperature ends of each sign-off corner (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. The startup bench covers ramps from 0 V to the corner's supply only; brown-out and supply steps are not simulated.
+The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.5 µs of the end of the ramp at both temperature ends of each sign-off corner (startup bench; 9.2 µs at every crossing on the circuit before the control pins). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. Supply dips and sags are simulated by the enable bench (section Power-down and wake-up), where ready_n stays high while VREF is more than 1 % off in every run that finishes.
 
 Supply rejection is at least 62.9 dB at DC and 57.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
 

@@ -239,3 +239,5 @@ Attempt 3 then stopped the DC operating point of the trim bench's readings at tt
 With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip at ss_m40c_3v0, 85 C, while VREF was still 1.02 % from its settled value (71 µs). DLC is now 26 by 26 µm, 1 pF, and the same run gives 0.98 %; the longest time from the end of a ramp to ready_n falling rose to 19.5 µs (ss_m40c_3v0, -40 C).
 
 The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
+
+The clean-clone run of .ci/run with the enable bench took 21 min 10 s on 8 cores, against the 30 minutes it aims at (DR45): the enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early.
