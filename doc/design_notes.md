@@ -240,4 +240,4 @@ With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip 
 
 The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
 
-The clean-clone run of .ci/run with the enable bench took 21 min 10 s on 8 cores, against the 30 minutes it aims at (DR45): the enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early.
+The clean-clone run of .ci/run with the enable bench took 17 min 42 s on 8 cores, against the 30 minutes it aims at (DR45; the run of commit 19c92fb, whose tree differs from this one in this sentence only). The enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early.
