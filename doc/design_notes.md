@@ -157,7 +157,7 @@ Two transients stopped with "timestep too small" at crossings that the specifica
 | chgtol = 1e-16 | 46 s, VREF 1.04341 V | 67 s, settle 6.05 µs | 632 s, settle 0 |
 | method = trap in place of gear | 36 s, VREF 1.04341 V | not run | 575 s, settle 0 |
 
-Both gear variants carry both crossings. On the startup bench at tt_27c_3v3, trtol = 1 cost less than chgtol = 1e-16 (10 µs ramp: 127 and 64 s against 87 and 55 s with no change, where chgtol took 148 and 74 s; 1 ms ramp: 647 and 436 s against 607 and 433 s), so every deck now includes benches/options.spice with method = gear, reltol = 1e-4 and trtol = 1. trap was not taken, because the gear method was chosen earlier against the SG13G2 MOS stalls.
+Both gear variants carry both crossings. On the startup bench at tt_27c_3v3, trtol = 1 cost less than chgtol = 1e-16 (10 µs ramp: 127 and 64 s against 87 and 55 s with no change, where chgtol took 148 and 74 s; 1 ms ramp: 647 and 436 s against 607 and 433 s), so every deck now includes benches/options.spice with method = gear, reltol = 1e-4 and trtol = 1. trap was not taken, because the gear method was chosen earlier against the SG13G2 MOS stalls. The enable bench's power-downs later needed chgtol = 1e-16 as well, so every deck now sets both (Power-down, enable and ready).
 
 The first `make records` after the change stopped in the model bench at ff_85c_3v6: the stack run's operating point at 85 C failed (gmin and source stepping failed, then "timestep too small" in the PTAT core's Q1). The same deck finished with reltol = 1e-3, and with reltol = 1e-4 once the Newton iteration limit itl1 was raised from 100 to 1000. Neither gminsteps = 100 nor abstol = 1e-13 helped. itl1 = 1000 is now in benches/options.spice as well. A higher limit on iterations is not expected to move an operating point that converged within the old one. As a check, the noise deck at ss_m40c_3v0, the psrr and op decks at ff_85c_3v6 and the stability deck at tt_27c_3v3 of the sign-off run were run again with itl1 = 1000 and printed the same values to every digit. The crossings and the long mismatch runs below were started before itl1 was added.
 
@@ -231,10 +231,17 @@ The first transients of the power-down stopped with "timestep too small" in Q1 o
 | 7 | attempt 5 with the timer's lift and the anode clamps delayed by 0.7 µs behind the bias switches | 4 of 6 runs of sequence 1 stopped at a power-down; the other two were ended before they finished |
 | 8 | attempt 5 with ngspice's first-order integration (maxord = 1) | none of eight failing runs stopped in 260 s, but they had reached only 11 to 40 µs of 100 to 210 µs, too slow for CI |
 | 9 | attempt 5 with the ready delay DLC at 26 by 26 µm (below) | 5 of 24 runs stop |
+| 10 | the built circuit with ngspice's KLU solver in place of Sparse | 11 of 24 runs stop, and Sparse's singular-matrix warnings appear at s4 of the PTAT core, inside the filter resistor XRF3 and inside the stage sinks |
+| 11 | the built circuit with abstol = 1e-11 and vntol = 1e-5 | 7 of the 8 failing runs still stop, at other instants |
+| 12 | the built circuit with 1 pF on pd and on pd_n, so that the switch gates move in about 30 ns | 3 of the 8 failing runs still stop |
+| 13 | the built circuit with the trim receivers' hold devices at 1 by 8 µm, after a copy of the deck with the holds tied off had passed the first power-down | 5 of the 8 failing runs still stop |
+| 14 | the built circuit with a charge tolerance chgtol = 1e-16 C in place of 1e-14 C, beside trtol = 1 | every one of the 30 runs of the bench runs to its end (220 to 440 s for sequence 1) and meets every row |
 
-Neither the shunt and gmin alone, nor reltol = 1e-3 with a 1e-11 S shunt (stops in the ramp), nor itl4 = 100, nor trap in place of gear, nor cshunt = 1e-15 or 1e-14 F carried the failing power-downs; each change moved the stop to another run. A copy of the kit's HBT files outside the project, with selft set to 0, stopped at the same instants; whether the setting took effect was not confirmed, since one npn13G2 at 7.7 mA gave the same VBE with either file.
+Neither the shunt and gmin alone, nor reltol = 1e-3 with a 1e-11 S shunt (stops in the ramp), nor itl4 = 100, nor trap in place of gear, nor cshunt = 1e-15 or 1e-14 F carried the failing power-downs; each change moved the stop to another run. A copy of the kit's HBT files outside the project, with selft set to 0, stopped at the same instants; whether the setting took effect was not confirmed, since one npn13G2 at 7.7 mA gave the same VBE with either file. Later, selft = 0 given on every npn13G2 instance of a copy of the failing deck (tt_27c_3v3, -40 C) removed ngspice's "temperature limiting function received NaN" notice, and the run still stopped, in the PTAT core's Q1 at 40.28 µs, so self-heating is not the cause; the notice is the card reporting a solution that had already failed.
 
-Attempt 3 then stopped the DC operating point of the trim bench's readings at tt_27c_3v3 (gmin and source stepping failed), and so did pd and pd_n driven through 540 kΩ of rhigh from full-size inverters: in gmin stepping a weakly driven pd is pulled to vss, the macro runs, and it must switch off as gmin falls. The inverters are back at 1 by 0.5 µm, and the built circuit is attempts 2 and 4 with the shunt and gmin of attempt 5 in the enable deck. On it, every run of sequence 1 (6) and 2 of the 6 runs of sequence 2 stop at a power-down, and the 16 runs that finish meet every row (signoff sim of the enable bench at the three corners, -40 and 85 C). The stops look like the card's numerics at the instant the cores switch off: the waveforms up to each stop (enable, pd, the bias lines and the core's nodes) move smoothly. The rows that need a stopped run stay open in signoff/pending with the figures of the runs that finish. The model bench's block deck then stopped at -40 C in gmin and source stepping; with 1e-12 S at every node it converged, so benches/shunt.spice sets that shunt for every deck of the circuit, with the 1e-10 S gmin of the enable deck (the decks of the Verilog-A model alone leave both out, so that a released ready_n draws nothing there). The first clean-clone CI run then found a trim mismatch sample whose operating point at 85 C failed and the 1 ms ramp at ss_m40c_3v0, -40 C stopped at 579 µs; both ran with the gmin added (VREF moved by 20 µV in the trim sample).
+Attempts 10 to 14 ran on copies of the run folders that `signoff sim` wrote for the eight stopping runs (attempt 10 on all 24). Attempts 11 to 13 each carried a copy of the tt, -40 C deck past its first power-down and then stopped other runs; only the charge tolerance carried them all. chgtol bounds the charge error that the step control allows at each capacitor and junction charge; at 1e-14 C it lets gear take steps that leave the cores' small junction charges inconsistent as every bias line switches at once. It tightens the simulation and changes no device, so benches/options.spice now sets it, beside trtol = 1, for every deck (Simulator options for every crossing, where it had carried the same crossings as trtol = 1 at a higher CPU cost).
+
+Attempt 3 then stopped the DC operating point of the trim bench's readings at tt_27c_3v3 (gmin and source stepping failed), and so did pd and pd_n driven through 540 kΩ of rhigh from full-size inverters: in gmin stepping a weakly driven pd is pulled to vss, the macro runs, and it must switch off as gmin falls. The inverters are back at 1 by 0.5 µm, and the built circuit is attempts 2 and 4 with the shunt and gmin of attempt 5 in every deck. Until attempt 14, every run of sequence 1 (6) and 2 of the 6 runs of sequence 2 stopped at a power-down, while the 16 runs that finished met every row, and seven rows stayed open with reasons starting 'tool:'; the waveforms up to each stop (enable, pd, the bias lines and the core's nodes) moved smoothly. With chgtol = 1e-16 every run finishes and those rows are met (signoff sim of the enable bench at tt_27c_3v3, and copies of all 30 run folders at the three corners). The model bench's block deck then stopped at -40 C in gmin and source stepping; with 1e-12 S at every node it converged, so benches/shunt.spice sets that shunt for every deck of the circuit, with the 1e-10 S gmin of the enable deck (the decks of the Verilog-A model alone leave both out, so that a released ready_n draws nothing there). The first clean-clone CI run then found a trim mismatch sample whose operating point at 85 C failed and the 1 ms ramp at ss_m40c_3v0, -40 C stopped at 579 µs; both ran with the gmin added (VREF moved by 20 µV in the trim sample).
 
 With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip at ss_m40c_3v0, 85 C, while VREF was still 1.02 % from its settled value (71 µs). DLC is now 26 by 26 µm, 1 pF, and the same run gives 0.98 %; the longest time from the end of a ramp to ready_n falling rose to 19.5 µs (ss_m40c_3v0, -40 C).
 
