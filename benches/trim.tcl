@@ -36,12 +36,13 @@ if {[catch {pangap::trim_code [dict get $readings v27] [dict get $readings v85] 
 }
 set code [dict get $trim code]
 
-# box over the whole range at the returned code; index 67 is 27 C
+# box over the whole range at the returned code, swept down from 85 C, whose operating
+# point converges where one at -40 C can fail (2 of 200 mismatch samples); index 58 is 27 C
 set sweep [run sweep [list \
     "alterparam curv=$curv" "alterparam slope=$code" "reset" \
-    "dc temp -40 85 1" \
+    "dc temp 85 -40 -1" \
     "let vmax = vecmax(v(vref))" "let vmin = vecmin(v(vref))" \
-    "let v27 = v(vref)\[67\]" \
+    "let v27 = v(vref)\[58\]" \
     "let tc = (vmax - vmin)/(v27*125)*1e6" \
     {echo "tc = $&tc"} {echo "v27 = $&v27"} \
     "wrdata [file join $folder vref_temp.txt] v(vref)"] {tc v27}]

@@ -19,7 +19,7 @@ LIMITS = os.path.join(ROOT, "signoff", "pangap.limits.toml")
 FIGURES = ("vref_temp", "noise_density", "psrr", "startup", "trim_step", "enable_timing")
 CODES = 32
 STARTUP_RAMP = 1e-5
-ENABLE_PULSE = 2
+ENABLE_CYCLE = 1
 STOPPED = "Timestep too small"
 SUPPLY_DIP = 3
 WIDTH, HEIGHT, DPI = 8, 5, 100
@@ -208,7 +208,7 @@ def load_startup(run, corners):
 
 def load_enable_timing(run, corners):
     # the run of each sequence that ngspice carried to its end; one that stopped is left out and named
-    panels = {ENABLE_PULSE: [], SUPPLY_DIP: []}
+    panels = {ENABLE_CYCLE: [], SUPPLY_DIP: []}
     folders = []
     stopped = []
     for corner in corners:
@@ -228,8 +228,10 @@ def load_enable_timing(run, corners):
                 time = columns[0]
                 if any(columns[index] != time for index in (2, 4, 6)):
                     raise InputError(f"{path}: the time columns differ")
-                what = "the 250 ns pulse" if sequence == ENABLE_PULSE else "the dip"
-                note = f"ready_n low {printed(log, 'ready_fall_us'):.1f} us after {what}"
+                if sequence == ENABLE_CYCLE:
+                    note = f"VREF within 1 % {printed(log, 'enable_settle_us'):.1f} us after enable rises"
+                else:
+                    note = f"ready_n low {printed(log, 'ready_fall_us'):.1f} us after the dip"
                 curves.append((f"{corner}, {temperature}, {note}", [value * 1e6 for value in time],
                                columns[1], columns[3], columns[5], columns[7]))
                 folders.append(folder)
@@ -333,11 +335,11 @@ def draw_enable_timing(data, label, path):
     panels, source, stopped = data
     figure, grid = plt.subplots(4, 2, sharex="col", figsize=(WIDTH, HEIGHT), dpi=DPI)
     left_out = f"\nstopped, not drawn: {', '.join(stopped)}" if stopped else ""
-    figure.suptitle(f"Enable-low pulse and supply dip\n{source};\n{label}{left_out}", fontsize=7)
-    windows = {ENABLE_PULSE: ("enable low for 250 ns at 190 us", 185, 215, (190, 190.25)),
+    figure.suptitle(f"Enable cycle and supply dip\n{source};\n{label}{left_out}", fontsize=7)
+    windows = {ENABLE_CYCLE: ("enable low from 40 to 60 us", 35, 90, (40, 60)),
                SUPPLY_DIP: ("vdd at 1.0 V from 41 to 61 us", 35, 100, (40, 62))}
     names = ("vdd (V)", "enable (V)", "VREF (V)", "ready_n (V)")
-    for column, sequence in enumerate((ENABLE_PULSE, SUPPLY_DIP)):
+    for column, sequence in enumerate((ENABLE_CYCLE, SUPPLY_DIP)):
         title, start, end, marks = windows[sequence]
         curves = panels[sequence]
         grid[0, column].set_title(title, fontsize=8)

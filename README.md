@@ -38,19 +38,19 @@ Every figure below comes from one run of `make signoff` on this version (the cle
 | phase margin of each buffer loop | at least 45 deg | 90.5 deg | ff_85c_3v6 | met, stages extracted |
 | model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.029 mV | tt_27c_3v3 | met, model against stages extracted |
 | supply current with enable low, every trim bit low or high, 1 s in power-down (project's own) | at most 1 µA | 0.26 µA | ff_85c_3v6, 85 C | met, stages extracted |
-| enable receiver current (project's own) | at most 5 µA | 1.92 µA in the 16 runs that finish | ff_85c_3v6, 85 C | open: 8 of 24 runs stop in ngspice |
-| VREF within 1 % after enable rises (project's own) | at most 20 µs | not measured: every run of the enable cycle stops in ngspice | | open |
-| largest VREF error while ready_n is low (project's own) | at most 1 % | 0.98 % in the 16 runs that finish | ss_m40c_3v0, 85 C, supply dip | open: 8 of 24 runs stop in ngspice |
+| enable receiver current (project's own) | at most 5 µA | 1.92 µA | ff_85c_3v6, 85 C | met, stages extracted |
+| VREF within 1 % after enable rises (project's own) | at most 20 µs | 11.0 µs | ss_m40c_3v0, -40 C | met, stages extracted |
+| largest VREF error while ready_n is low (project's own) | at most 1 % | 0.98 % | ss_m40c_3v0, 85 C, supply dip | met, stages extracted |
 | the same through the supply dip at -40 C (project's own, DR26) | at most 1 % | 0.72 % | ff_85c_3v6, -40 C | met, stages extracted |
-| ready_n during a 10 µs ramp until VREF is valid (project's own) | at least 70 % of vlogic | 99.99 % in the runs that finish | every corner | open: 8 of 24 runs stop in ngspice |
-| time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 19.5 µs in the runs that finish | ss_m40c_3v0, -40 C | open: 8 of 24 runs stop in ngspice |
-| current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % in the runs that finish | ff_85c_3v6, 85 C | open: 8 of 24 runs stop in ngspice |
+| ready_n during a 10 µs ramp until VREF is valid (project's own) | at least 70 % of vlogic | 99.99 % | every corner | met, stages extracted |
+| time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 21.0 µs | ss_m40c_3v0, -40 C, enable cycle | met, stages extracted |
+| current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % | ff_85c_3v6, 85 C | met, stages extracted |
 
 The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.1 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.067 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.26 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.282 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
 
-Every row of the specification is met. signoff/pending, which CI prints, holds seven rows of the project's own, all from the enable bench, each with a reason that starts with 'tool:': 8 of the bench's 24 transient runs stop with "timestep too small" in an npn13G2 instance as the cores switch off, so those rows have no value there (enable_settle none at all, since every run of the enable cycle stops), while the 16 runs that finish meet every row (datasheet, Power-down and wake-up; design notes, Power-down, enable and ready). The latch of the timer's lift that the architecture asks for is not built, because each of three latches stopped the DC operating point of the benches; the enable bench's width sweep stands in for it. The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
+Every row of the specification and every row of the project's own is met, and signoff/pending, which CI prints, is empty. Until the simulator options gained a charge tolerance of 1e-16 C, 8 of the enable bench's 24 transient runs stopped with "timestep too small" as the cores switched off (design notes, Power-down, enable and ready). Two parts of the plan are not built, each after the attempts recorded in the design notes: the latch of the timer's lift, because each of three latches stopped the DC operating point of the benches (the enable bench's width sweep stands in for it, DR44), and the off-current read from a DC operating point in power-down, which ngspice does not find, so the row reads the current after 1 s in power-down instead (DR43). The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
 
-The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them, with the stages extracted, on the circuit before the control pins were added (commit 307915f: no trim or enable receivers, trim pins at 0 V or vdd); they were not run again on this version. The long records made with the model are in doc/records.md, made with the model before it had the enable and ready_n pins.
+The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them, with the stages extracted and the control pins driven at vlogic. The long records made with the model are in doc/records.md (`make records`).
 
 ## Model
 

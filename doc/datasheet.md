@@ -79,7 +79,7 @@ source tcl/design.tcl
 pangap::trim_code 1.0430 1.0433 12 $pangap::design
 ```
 
-Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 6.6 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 7 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 8 to 23. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 1 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
+Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 7.1 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 9 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 8 to 23. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 2 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
 
 ## Start-up and supply
 
@@ -91,19 +91,20 @@ Supply rejection is at least 62.9 dB at DC and 57.1 dB at 10 kHz over the corner
 
 With enable low, every bias line goes to its off rail (vbp, vbpc, vbps, vbq, vbqc, vbr and p2d to vdd, vbn and vbnc to vss), the PTAT core's start-up pull-up is cut, the anodes of the core's diodes and of VBE1 and VREF are pulled to vss, the trim receiver outputs are held at vss, and the preset timer is lifted. The macro then draws leakage only: at most 0.26 µA at ff_85c_3v6, 85 C and 6 to 9 nA at tt and ss, with every trim bit low or every bit high, read 1 s after a power-up with enable low (enable bench, sequence 5; the figure includes 1 pA from each node's 1e-12 S simulator shunt). When enable rises, the start-up and the preset run as after a supply ramp.
 
-enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay: pulses of 30 to 150 ns change nothing in every run of the width sweep that finished (enable bench, sequence 2), a 190 ns pulse powers the macro down at ff_85c_3v6, -40 C and a 250 ns pulse at tt, -40 C, ss, 85 C and ff, -40 C, for as long as the pulse lasts, while at ss_m40c_3v0, -40 C even 250 ns changes nothing. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay re-arms the timer only in part: after the 250 ns pulse at ff_85c_3v6, -40 C VREF rises to 1.15 V for about 4 µs, with ready_n high throughout. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.76 V rising and 2.56 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.99 % of the logic supply until VREF is valid.
+enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay. In the width sweep (enable bench, sequence 2), pulses of 30 to 120 ns change nothing at every corner and temperature; ready_n rises for a 150 ns pulse at ff_85c_3v6, 85 C, for a 190 ns pulse at tt and ff, 85 C and ff, -40 C, and for a 250 ns pulse everywhere but ss_m40c_3v0, -40 C, where even 250 ns changes nothing. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay re-arms the timer only in part: after the 190 and 250 ns pulses at tt and ff, 85 C and the 250 ns pulse at ff, -40 C, VREF leaves its band for a few microseconds (up to 1.163 V and down to 0.826 V), with ready_n high throughout. After a 20 µs power-down (sequence 1), VREF is within 1 % of its final value 5.5 to 11.0 µs after enable rises. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.76 V rising and 2.56 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.99 % of the logic supply until VREF is valid.
 
 | parameter | conditions | min | max | unit |
 |---|---|---|---|---|
 | supply current, enable low | every trim bit low or high, -40 and 85 C | 0.006 | 0.26 | µA |
 | enable receiver current | enable high | 0.72 | 1.92 | µA |
-| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or a supply dip | 6.4 | 19.5 | µs |
-| largest VREF error while ready_n is low | ramp, enable pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.98 | % |
+| VREF within 1 % after enable rises | after 20 µs low | 5.5 | 11.0 | µs |
+| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or cycle, or a supply dip | 2.8 | 21.0 | µs |
+| largest VREF error while ready_n is low | ramp, enable cycle and pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.98 | % |
 | current of a power-down switch with enable high | share of the branch it touches | | 0.0003 | % |
 
-The figures come from the runs of the enable bench that ngspice carries to their end: 16 of its 24 transient runs at the three corners, -40 and 85 C. The other eight stop with "timestep too small" in an npn13G2 instance as the cores switch off: every run of the 20 µs enable cycle with its 10 ns, 100 ns and 1 µs pulses and its slow enable edge (sequence 1), and the width sweep at 85 C at tt and ff. The time from enable to a settled VREF after a 20 µs cycle is therefore not measured on this circuit (8.1 µs at tt_27c_3v3, 27 C on an earlier state of it), and the rows of the enable bench stay open (README, Results). The plot below shows the 250 ns pulse and the supply dip at every corner where the run finished.
+The figures come from all 30 runs of the enable bench at the three corners, -40 and 85 C (`make signoff`). The plot below shows the enable cycle and the supply dip at every corner.
 
-![enable pulse and supply dip](plots/enable_timing.png)
+![enable cycle and supply dip](plots/enable_timing.png)
 
 The Verilog-A model has no wake-up time: its VREF and ready_n follow enable at once (section Model).
 

@@ -167,37 +167,37 @@ The first clean-clone run of .ci/run with these options took 31 min 10 s on 8 co
 
 ## Corner crossings
 
-`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml) with the four summing stages extracted. Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit and options, and its verdict is SIGNOFF PASS.
+`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml) with the four summing stages extracted. Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit, with the trim pins driven at vlogic through their receivers and enable high, and the present options (chgtol included); its verdict is SIGNOFF PASS. The previous run, on the circuit before the control pins, differed by at most 0.1 nV/rtHz in noise, 0.1 ppm/C in the box after trim, 0.1 dB in PSRR, 0.7 µs in settling and 4.1 deg in phase margin, and gave the same trim codes; the supply current rose by 8 to 20 µA, the trim receivers' loads and the ready logic.
 
 | row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs | tt, -40 C, 3.0 V, bcs res, wcs cap and HBT |
 |---|---|---|---|---|---|---|---|
-| noise at 100 kHz (nV/rtHz) | at most 60 | 46.8 | 44.1 | 39.0 | 52.5 | 53.5 | 38.0 |
-| integrated noise (µVrms) | at most 40 | 18.0 | 19.2 | 15.8 | 21.3 | 22.0 | 15.5 |
-| box after trim (ppm/C) | at most 30 | 7.4 | 3.1 | 5.0 | 0.8 | 6.8 | 1.9 |
+| noise at 100 kHz (nV/rtHz) | at most 60 | 46.8 | 44.1 | 38.9 | 52.4 | 53.4 | 38.0 |
+| integrated noise (µVrms) | at most 40 | 18.0 | 19.2 | 15.7 | 21.3 | 21.9 | 15.5 |
+| box after trim (ppm/C) | at most 30 | 7.3 | 3.0 | 5.0 | 0.8 | 6.7 | 1.9 |
 | trim code | 0 to 31, no flag | 16 | 15 | 15 | 15 | 16 | 7 |
-| PSRR at DC (dB) | at least 55 | 68.9 | 62.9 | 65.4 | 64.6 | 64.5 | 64.8 |
-| PSRR at 10 kHz (dB) | at least 40 | 58.1 | 58.4 | 59.2 | 57.1 | 57.4 | 58.9 |
-| settling after a 10 µs ramp (µs) | at most 20 | 9.2 | 6.1 | 5.1 | 7.0 | 8.0 | 5.7 |
+| PSRR at DC (dB) | at least 55 | 68.8 | 62.9 | 65.3 | 64.5 | 64.4 | 64.7 |
+| PSRR at 10 kHz (dB) | at least 40 | 58.1 | 58.4 | 59.2 | 57.1 | 57.3 | 58.9 |
+| settling after a 10 µs ramp (µs) | at most 20 | 9.3 | 6.8 | 5.4 | 7.6 | 7.7 | 5.9 |
 | settling after a 1 ms ramp (µs) | at most 20 | 0 | 0 | 0 | 0 | 0 | 0 |
 | VREF at the design codes (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.047 | 1.055 |
-| supply current (µA) | none | 154 | 474 | 241 | 294 | 289 | 243 |
+| supply current (µA) | none | 163 | 491 | 250 | 314 | 298 | 251 |
 | highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 | 0.83 |
-| least phase margin (deg) | at least 45 | 96.8 | 90.5 | 86.6 | 95.5 | 95.2 | 91.5 |
+| least phase margin (deg) | at least 45 | 95.4 | 90.4 | 86.5 | 92.3 | 91.1 | 91.1 |
 | ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 | 0.73 |
-| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 | 152.3 |
+| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.1 | 154.5 | 175.2 | 215.6 | 152.3 |
 | stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.702 | 0.511 | 0.511 | 0.712 |
 
-Every row is met at every crossing, and every transient ran to its end. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.5 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.5 nV/rtHz above it. The crossing of bcs resistors with wcs HBT needs slope code 7, nine codes (about 21 mV at 27 C) below the centre, and has the highest VREF at the design codes (1.055 V). The code lies inside the DAC's range, and the architecture's trim range budgeted 16 mV for such a crossing, so the margin left for mismatch is smaller there. The supply current reaches 474 µA at ff, 85 C, 3.0 V with bcs passives and 479 µA at the sign-off corner ff_85c_3v6 (op bench of `make signoff`), where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
+Every row is met at every crossing, and every transient ran to its end. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.4 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.4 nV/rtHz above it. The crossing of bcs resistors with wcs HBT needs slope code 7, nine codes (about 21 mV at 27 C) below the centre, and has the highest VREF at the design codes (1.055 V). The code lies inside the DAC's range, and the architecture's trim range budgeted 16 mV for such a crossing, so the margin left for mismatch is smaller there. The supply current reaches 491 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
 
 ## Mismatch runs
 
-Both long runs use the extracted stages and the present DAC, as the sign-off run does. They were started with trtol = 1 and before itl1 was added (Simulator options for every crossing).
+Both long runs use the extracted stages, the present DAC and the control pins driven at vlogic, as the sign-off run does, with the present options (trtol = 1, chgtol = 1e-16, itl1 = 1000 and the shunt of benches/shunt.spice).
 
-`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Untrimmed, VREF at code 16 spreads with a sigma of 6.6 mV at 27 C (1.022 to 1.064 V). The trim procedure returned codes 7 to 24 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.84 and 8.73 ppm/C (sigma 1.75 ppm/C), and VREF at 27 C lies between 1.0384 and 1.0469 V with a sigma/mean of 0.154 % (1.60 mV), against 0.2 % for a 3-sigma spread of 0.6 %. No sample failed a row. The earlier run on the schematic stages and the old DAC widths gave codes 10 to 24 and 0.155 %.
+`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. In the run on this circuit, 198 samples finished; in two (146 and 157) the operating point at -40 C that starts the bench's temperature sweep failed (gmin, source stepping and the transient operating point), after their readings and trim codes were made. The sweep now runs down from 85 C, whose operating point converges; the sweep decks of those two samples, run again alone that way, give 4.45 and 6.06 ppm/C, and the same deck of sample 1 gives the same box and VREF either way (2.1909 and 2.1908 ppm/C). The figures below join the 198 samples with those two. Untrimmed, VREF at code 16 spreads with a sigma of 7.1 mV at 27 C (1.0245 to 1.0584 V). The trim procedure returned codes 9 to 24 (sigma 3.3 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.83 and 7.90 ppm/C (sigma 1.76 ppm/C), and VREF at 27 C lies between 1.0387 and 1.0463 V with a sigma/mean of 0.144 % (1.50 mV), against 0.2 % for a 3-sigma spread of 0.6 %. The run before the control pins gave a sigma of 6.6 mV untrimmed, codes 7 to 24, 0.84 to 8.73 ppm/C and 0.154 %; the earlier run on the schematic stages and the old DAC widths gave codes 10 to 24 and 0.155 %.
 
-`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml). Every sample starts and settles. Settling takes 8.3 to 9.8 µs at -40 C and 7.3 to 10.7 µs at 85 C, against 20 µs. The settled VREF lies between 1.034 and 1.059 V at -40 C and between 1.028 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch and the filter presets at most 7.9e-4 % of the VBE1 diode current after settling.
+`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml), on the present circuit with the trim pins and enable driven at vlogic. Every sample starts and settles. Settling takes 8.6 to 10.2 µs at -40 C and 7.4 to 10.8 µs at 85 C, against 20 µs. The settled VREF lies between 1.031 and 1.056 V at -40 C and between 1.025 and 1.062 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch after settling in every sample, and the filter presets at most 7.2e-4 % of the VBE1 diode current in the nominal run. The run before the control pins gave 8.3 to 9.8 µs and 7.3 to 10.7 µs.
 
-The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.1 codes of the 200-sample run, code 0 lies 2.3 sigma below it, so about 1 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
+The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.3 codes of the 200-sample run, code 0 lies 2.1 sigma below it, so about 2 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
 
 ## Power-down, enable and ready
 
@@ -216,7 +216,7 @@ The architecture latches the timer's lift until the timer node is full. Three la
 
 The fourth is built. A pulse that the receiver passes therefore lifts the timer for as long as it lasts, and the enable bench sweeps the pulse width across the receiver's delay to see what a partial lift does to VREF while ready_n is low (rows ready_vref_error and ready_delay). The latch of the architecture stays unbuilt, and the width sweep stands in for it (design review, DR44).
 
-With enable low, ngspice finds no operating point at all, with or without a 1e-12 S shunt at every node, with node sets on the logic, or as a DC sweep of the supply from 0 V. The off-current row therefore reads the supply current after 1 s of simulated time in power-down, and the bench prints its change over the last half second.
+With enable low, ngspice finds no operating point at all, with or without a 1e-12 S shunt at every node, with node sets on the logic, or as a DC sweep of the supply from 0 V. Later, with chgtol in every deck, two more tries at tt_27c_3v3, 85 C, every trim bit low, also failed: a plain `op` (gmin and source stepping and ngspice's transient operating point all fail, and every node ends at NaN, with selft = 0 on every npn13G2 too), and a DC sweep of enable from 1.2 V down, which starts from the converged enable-high point and stops at 0.54 V, where the receiver switches (372 µA above that, 394 µA at 0.56 V). The off-current row therefore reads the supply current after 1 s of simulated time in power-down, and the bench prints its change over the last half second.
 
 The first transients of the power-down stopped with "timestep too small" in Q1 of the PTAT core or Q1 of the fourth stage, 0.2 to 0.3 µs after enable fell, at tt, -40 and 85 C and at ss_m40c_3v0 (enable bench; tt_27c_3v3 at 27 C passed). The changes below were tried on copies of the enable deck at tt_27c_3v3, -40 C, run to 170 µs, which holds three power-downs, and then on every run of the bench.
 
