@@ -17,14 +17,12 @@ xdut vdd 0 vref trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
 * each transient sequence starts with a 10 us ramp from 0 V with enable high and ready_n
 * pulled up, and its first event comes at 40 us; the control section repeats the event times
 .if (seq == 1)
-* enable low from 40 to 60 us; low pulses of 10 ns, 100 ns and 1 us at 90, 115 and 140 us;
-* low from 165 us, then a rising edge of 10 us from 175 us
+* enable low from 40 to 60 us; low pulses of 10 ns, 100 ns and 1 us at 90, 115 and 140 us
 vsupply supply 0 pwl(0 0 10u {vdd})
 venable enable_drive 0 pwl(0 {vlogic} 40u {vlogic} 40.001u 0 60u 0 60.001u {vlogic}
 + 90u {vlogic} 90.001u 0 90.01u 0 90.011u {vlogic}
 + 115u {vlogic} 115.001u 0 115.1u 0 115.101u {vlogic}
-+ 140u {vlogic} 140.001u 0 141u 0 141.001u {vlogic}
-+ 165u {vlogic} 165.001u 0 175u 0 185u {vlogic})
++ 140u {vlogic} 140.001u 0 141u 0 141.001u {vlogic})
 .elseif (seq == 2)
 * low pulses across the enable receiver's delay: 30, 60, 90, 120, 150, 190 and 250 ns, 25 us apart
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -43,6 +41,10 @@ venable enable_drive 0 {vlogic}
 * supply sag from 3.6 V to 1.5 V over 300 us
 vsupply supply 0 pwl(0 0 10u 3.6 40u 3.6 340u 1.5)
 venable enable_drive 0 {vlogic}
+.elseif (seq == 6)
+* enable low from 40 us, then a rising edge of 10 us from 50 us, as a weak driver on a long wire
+vsupply supply 0 pwl(0 0 10u {vdd})
+venable enable_drive 0 pwl(0 {vlogic} 40u {vlogic} 40.001u 0 50u 0 60u {vlogic})
 .else
 * power-down: the supply ramps up with enable low, and the macro is held so for 1 s
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -103,10 +105,16 @@ save v(vdd) v(enable) v(vref) v(ready_n) v(logic)
 * events: the time each starts, the end of the window that follows it, and its kind
 * (0 supply ramp, 1 enable cycle, 2 other enable edge, 3 return of the supply)
 if seq = 1
-  compose event_start values 0 60.001u 90.011u 115.101u 141.001u 175u
-  compose event_end values 40u 90u 115u 140u 165u 210u
-  compose event_kind values 0 1 2 2 2 2
-  tran 50n 210u
+  compose event_start values 0 60.001u 90.011u 115.101u 141.001u
+  compose event_end values 40u 90u 115u 140u 165u
+  compose event_kind values 0 1 2 2 2
+  tran 50n 165u
+end
+if seq = 6
+  compose event_start values 0 50u
+  compose event_end values 40u 85u
+  compose event_kind values 0 2
+  tran 50n 85u
 end
 if seq = 2
   compose event_start values 0 40.031u 65.061u 90.091u 115.121u 140.151u 165.191u 190.251u

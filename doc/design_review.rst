@@ -232,6 +232,6 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR45
      - The enable bench alone could take CI past its 30 minutes.
      - medium
-     - Sequences split over the bench parameter seq into five parallel runs for each corner and temperature, the sag with a 500 ns step limit, the power-down current from a 1 s run with a 20 ms step limit.
+     - Sequences split over the bench parameter seq into six parallel runs for each corner and temperature (the slow enable edge apart from the enable cycle, whose run was the longest once every power-down finished), the sag with a 500 ns step limit, the power-down current from a 1 s run with a 20 ms step limit.
      - the clean-clone time of .ci/run, given in the design notes
      - yes

@@ -19,7 +19,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on this version (the clean-clone run of .ci/run), which gave SIGNOFF OPEN for signoff/pangap.toml, with only the rows of signoff/pending open, and SIGNOFF PASS for signoff/pangap_dvbe.toml. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+Every figure below comes from one run of `make signoff` on this version (the clean-clone run of .ci/run), which gave SIGNOFF PASS for signoff/pangap.toml and for signoff/pangap_dvbe.toml. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from one run of `make signoff` on this version (the cle
 | the same, stretch | at most 10 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
 | VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.132 % | tt_27c_3v3 | met, stages extracted |
 | PSRR at DC | at least 55 dB | 64.2 dB | ff_85c_3v6 | met, stages extracted |
-| settling after a 10 µs ramp | at most 20 µs | 9.5 µs | ss_m40c_3v0, -40 C | met, stages extracted |
+| settling after a 10 µs ramp | at most 20 µs | 9.4 µs | ss_m40c_3v0, -40 C | met, stages extracted |
 | settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met, stages extracted |
 | supply current | at most 400 µA | 281 µA | tt_27c_3v3 | met, stages extracted |
 | VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met, stages extracted |
@@ -121,7 +121,7 @@ The benches leave their curves in their run folders under build/signoff/pangap/s
 | psrr.png | psrr, psrr_curve_16.txt and psrr_curve_0.txt | supply rejection from 1 Hz to 10 MHz at slope codes 16 and 0 |
 | startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner |
 | trim_step.png | model, dac_table.txt at tt_27c_3v3 | VREF step between neighbouring slope codes at 27 C, for the VBE1 block run and the Verilog-A model |
-| enable_timing.png | enable, enable_wave.txt of sequences 2 and 3 | vdd, enable, VREF and ready_n around the 250 ns enable-low pulse and the supply dip, at each corner and temperature whose run finished; the runs that stopped are named in the title |
+| enable_timing.png | enable, enable_wave.txt of sequences 1 and 3 | vdd, enable, VREF and ready_n around the 20 µs enable cycle and the supply dip, at each corner and temperature; a run that stopped would be left out and named in the title |
 | pangap_dvbe_layout.png | the GDS of `make layout` | the drawn summing stage |
 
 Each title names the netlists behind the curves and the run that made them. The script reads every file it needs before it writes any figure, and stops with the name of each file that is missing or malformed. The output of `signoff sim` is plotted by naming its folder, its corners and the figures it holds, for example `make plots PLOT_RUN=build/sim/tt PLOT_ARGS="--corners tt_27c_3v3 noise_density"`.

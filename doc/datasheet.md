@@ -18,27 +18,27 @@ vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by t
 | | ss | wcs | wcs | wcs | 3.0 V | 85 C |
 | | tt | bcs | wcs | wcs | 3.0 V | -40 C |
 
-The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on the circuit before the control pins were added (commit 307915f: no trim or enable receivers, trim pins at 0 V or vdd), which was not run again; both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
+The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this circuit; both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VREF, design codes | trim_slope 16, at the corner's temperature | 1.042 | 1.043 | 1.055 | V | op bench; min at ss, -40 C, 3.0 V, bcs; max at tt, -40 C, 3.0 V, bcs resistors (crossings) |
 | VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0395 | 1.0430 | 1.0454 | V | trim bench, mismatch run |
 | VREF spread after trim | sigma/mean, 30 samples | | | 0.132 | % | trim bench, mismatch run |
-| box temperature coefficient after trim | -40 to 85 C | | 2.2 | 7.4 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings); 6.7 at ss_m40c_3v0 |
+| box temperature coefficient after trim | -40 to 85 C | | 2.2 | 7.3 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings); 6.7 at ss_m40c_3v0 |
 | the same over mismatch | 30 samples at tt_27c_3v3 | | | 7.1 | ppm/C | trim bench, mismatch run |
-| output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 53.5 | nV/rtHz | noise bench; max at ss, 85 C, 3.0 V (crossings) |
-| integrated output noise | 10 Hz to 100 kHz | | 18.9 | 22.0 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
+| output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 53.4 | nV/rtHz | noise bench; max at ss, 85 C, 3.0 V (crossings) |
+| integrated output noise | 10 Hz to 100 kHz | | 18.9 | 21.9 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
 | PSRR | DC, slope codes 16 and 0 | 62.9 | 66.2 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
 | PSRR | 10 kHz, slope codes 16 and 0 | 57.1 | 58.1 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
-| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 6.5 | 9.5 | µs | startup bench; max at ss_m40c_3v0, -40 C |
+| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 6.5 | 9.4 | µs | startup bench; max at ss_m40c_3v0, -40 C |
 | the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner and crossing |
 | supply current | after start-up, enable high | 157 | 281 | 504 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
 | output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run, tt_27c_3v3; ss and ff from `make records` |
 | slope trim step | 27 C, neighbouring codes | 2.281 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.282 to 2.299) |
 | slope trim range about code 16 | 27 C, codes 0 and 31 | -36.7 | | +34.4 | mV | model bench, VBE1 block run, tt_27c_3v3 |
 | sum of the four ΔVBE stages | 27 C | | 444.1 | | mV | op bench, tt_27c_3v3 |
-| phase margin of the four stage buffers | | 86.6 | 91.2 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
+| phase margin of the four stage buffers | | 86.5 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
 | model against transistors | VREF, -40 to 85 C, trimmed code | | 0.029 | | mV | model bench, tt_27c_3v3 |
 | model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.11 to 0.26 | | % | model bench, tt_27c_3v3 |
 
@@ -79,7 +79,7 @@ source tcl/design.tcl
 pangap::trim_code 1.0430 1.0433 12 $pangap::design
 ```
 
-Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 7.1 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 9 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 8 to 23. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 2 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
+Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 7.1 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 9 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 11 to 24. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 2 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
 
 ## Start-up and supply
 

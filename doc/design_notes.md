@@ -247,4 +247,4 @@ With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip 
 
 The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
 
-The clean-clone run of .ci/run with the enable bench took 17 min 42 s on 8 cores, against the 30 minutes it aims at (DR45; the run of commit 19c92fb, whose tree differs from this one in this sentence only). The enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early.
+The clean-clone run of .ci/run with the enable bench took 17 min 42 s on 8 cores, against the 30 minutes it aims at (DR45; the run of commit 19c92fb, whose tree differs from this one in this sentence only). The enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early. Once every power-down finished (chgtol), the clean-clone run of commit b0bb77c took 28 min 19 s (exit 0, SIGNOFF PASS for both configurations), while layout work and the end of `make records` shared the 8 cores. Its spec check took 1385 s, of which the enable bench took the last 14.5 minutes: its six runs of sequence 1 took 382 to 502 s each. The slow enable edge, the last event of that sequence, then became a sequence of its own (seq 6: ramp, enable low from 40 µs, a 10 µs rising edge from 50 µs), and sequence 1 ends at 165 µs; run alone, sequence 1 at ss_m40c_3v0, -40 C took 286 s and gave the same figures (ready_n 21.0 µs after the enable cycle, VREF settled 11.0 µs after enable). The plots in doc/plots come from that clean-clone run; the window of the enable cycle is the same in both forms of sequence 1.
