@@ -38,7 +38,7 @@ layout: $(LAYOUT)
 
 # magic stops a script at its first tcl error, often after gds write, and still exits 0,
 # so its log is read for errors and the written gds for the marks added after gds write
-$(LAYOUT): layout/pangap_dvbe.tcl layout/marks.py
+$(LAYOUT): layout/pangap_dvbe.tcl layout/draw.tcl layout/marks.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pangap_dvbe.tcl >build/layout/magic.log 2>&1 \
