@@ -1,6 +1,8 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/pangap_dvbe.gds
+DRAWN := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CELLS := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/pangap.toml
@@ -34,30 +36,36 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
+
+# the marks that each script adds after gds write: EXTBlock over every poly resistor, nSD over rhigh
+MARKS_pangap_ptat := 111/0 7/0
+MARKS_pangap_iptat := 111/0
+MARKS_pangap_vbe1 := 111/0 7/0
+MARKS_pangap_dvbe := 111/0 7/0
 
 # magic stops a script at its first tcl error, often after gds write, and still exits 0,
 # so its log is read for errors and the written gds for the marks added after gds write
-$(LAYOUT): layout/pangap_dvbe.tcl layout/draw.tcl layout/marks.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pangap_dvbe.tcl >build/layout/magic.log 2>&1 \
-	  || { echo "magic failed, see build/layout/magic.log"; rm -f $@; exit 1; }
-	@if grep -Ei '(^|[^[:alnum:]_])error' build/layout/magic.log; then \
-	  echo "magic reported an error, see build/layout/magic.log"; rm -f $@; exit 1; fi
-	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
-	@$(PYTHON_EXE) layout/marks.py $@ 111/0 7/0 || { echo "$@ lacks the marks added after gds write"; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl >build/layout/$*.log 2>&1 \
+	  || { echo "magic failed, see build/layout/$*.log"; rm -f $@; exit 1; }
+	@if grep -Ei '(^|[^[:alnum:]_])error' build/layout/$*.log; then \
+	  echo "magic reported an error, see build/layout/$*.log"; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "magic wrote no layout, see build/layout/$*.log"; exit 1; }
+	@$(PYTHON_EXE) layout/marks.py $@ $(MARKS_$*) || { echo "$@ lacks the marks added after gds write"; rm -f $@; exit 1; }
 
 # the project's measurement of LU.b and the space beside wide lines; signoff's drc judges the kit's rules
 rules: $(LAYOUT)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT)
 
-plot-layout: doc/plots/pangap_dvbe_layout.png
+plot-layout: $(DRAWN:%=doc/plots/%_layout.png)
 
-doc/plots/pangap_dvbe_layout.png: $(LAYOUT) layout/plot.py
+doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
 	@mkdir -p doc/plots
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # datasheet curves from the output of a sign-off run (or of signoff sim, with PLOT_RUN and PLOT_ARGS)
 plots: plot-layout $(VENV)/matplotlib-$(MATPLOTLIB)

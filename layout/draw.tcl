@@ -45,15 +45,20 @@ proc centre {name x y {yoffset 0}} {
 }
 
 # mos devices, each with a tap ring and separate gate contacts; the generator puts
-# the contact stripes l + 0.38 um apart and the ring 0.51 um past the outer stripe
-proc mos {name type x y w l nf} {
+# the contact stripes l + 0.38 um apart and the ring 0.51 um past the outer stripe,
+# and m rows w + 0.94 um apart inside one ring, 0.59 um past the outer rows; it draws
+# w rounded up to 10 nm, and further generator settings in args override these
+proc mos {name type x y w l nf {m 1} args} {
     global device
     box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 1 conn_gates 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m $m guard 1 conn_gates 0 {*}$args
     centre $name $x $y
     set pitch [expr {$l + 0.38}]
-    dict set device $name [dict create x $x y $y w $w nf $nf pitch $pitch \
-        ring [expr {$nf * $pitch / 2.0 + 0.51}]]
+    set w [expr {ceil($w * 100.0 - 1e-6) / 100.0}]
+    set row_pitch [expr {$w + 0.94}]
+    dict set device $name [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        ring [expr {$nf * $pitch / 2.0 + 0.51}] rows $m row_pitch $row_pitch \
+        ring_y [expr {(($m - 1) * $row_pitch + $w) / 2.0 + 0.59}]]
 }
 
 proc field {name key} {
@@ -84,20 +89,26 @@ proc bus {name first last dy {extra 0.4}} {
     return $y
 }
 
-# gate of finger j up (side 1) or down (side -1) to a metal3 bus 1.8 um past the diffusion
-proc gate {name j side} {
+# gate of finger j up (side 1) or down (side -1) to a metal3 bus 1.8 um (or reach) past the diffusion
+proc gate {name j side {reach 1.8}} {
     set x [finger $name $j]
     set edge [expr {[field $name y] + $side * [field $name w] / 2.0}]
-    set y [expr {$edge + $side * 1.8}]
+    set y [expr {$edge + $side * $reach}]
     rect m2 [expr {$x - 0.3}] [expr {$edge + $side * 0.1}] [expr {$x + 0.3}] [expr {$y + $side * 0.4}]
     cut via2 $x $y
     return $y
 }
 
-proc gate_bus {name side x1 x2} {
-    set y [expr {[field $name y] + $side * ([field $name w] / 2.0 + 1.8)}]
+proc gate_bus {name side x1 x2 {reach 1.8}} {
+    set y [expr {[field $name y] + $side * ([field $name w] / 2.0 + $reach)}]
     hline m3 $x1 $x2 $y
     return $y
+}
+
+# metal1 over the top contacts of a dummy, joining its stripes and gates to its tap ring
+proc tie_dummy {name} {
+    set top [expr {[field $name y] + [field $name w] / 2.0}]
+    rect m1 [expr {[ring_left $name] - 0.08}] [expr {$top - 0.3}] [expr {[ring_right $name] + 0.08}] [expr {$top + 0.67}]
 }
 
 # metal1 joint between the tap rings of two neighbours
@@ -134,9 +145,9 @@ proc link {y columns} {
 }
 
 # resistors without tap rings, ends lifted to metal3
-proc resistor {name type l x y {turn 0}} {
+proc resistor {name type l x y {turn 0} {w 1}} {
     box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w 1 l $l m 1 bar 0 guard 0
+    magic::gencell sg13g2::$type $name w $w l $l m 1 bar 0 guard 0
     if {$turn} {
         select cell $name
         clockwise 90

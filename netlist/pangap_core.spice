@@ -19,8 +19,8 @@ xstage2 vdd vss vbps vbpc out1 out2 k2 sense2 pangap_dvbe
 xstage3 vdd vss vbps vbpc out2 out3 k3 sense3 pangap_dvbe
 xstage4 vdd vss vbps vbpc out3 vref k4 sense4 pangap_dvbe
 
-* wire loads of the undrawn bias lines, estimated for about 300 um of metal2; the nets
-* between stages are wired inside the drawn stages, whose extraction carries them
+* wire loads of the bias lines between the cells, estimated for about 300 um of metal2
+* until the macro is drawn; the nets between stages are wired inside the drawn stages
 cwire_vbp vbp vss 20f
 cwire_vbps vbps vss 40f
 cwire_vbpc vbpc vss 50f

@@ -46,7 +46,7 @@ Every figure below comes from one run of `make signoff` on this version (the cle
 | time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 21.0 µs | ss_m40c_3v0, -40 C, enable cycle | met, stages extracted |
 | current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % | ff_85c_3v6, 85 C | met, stages extracted |
 
-The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.1 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.067 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.26 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.282 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
+The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.1 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.067 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.26 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.282 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml sign off the drawn PTAT core, IPTAT cell and VBE1 alone, each with zero DRC errors, an LVS match, the project's rules measurement on its GDS and one row on its extraction at each corner, fed by the other cells as schematics: the PTAT core's branch current at 27 C (3.18 to 5.36 µA against 3 to 6 µA), the IPTAT current (4.06 to 4.19 µA against 3.28 to 4.92 µA) and VBE1 at slope code 16 (within 0.02 % of the schematic's value at each corner, against 1 %). The benches of signoff/pangap.toml still simulate those three cells as schematics, because their layout keys are not in that configuration yet (design notes, Leaf layouts). Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
 
 Every row of the specification and every row of the project's own is met, and signoff/pending, which CI prints, is empty. Until the simulator options gained a charge tolerance of 1e-16 C, 8 of the enable bench's 24 transient runs stopped with "timestep too small" as the cores switched off (design notes, Power-down, enable and ready). Two parts of the plan are not built, each after the attempts recorded in the design notes: the latch of the timer's lift, because each of three latches stopped the DC operating point of the benches (the enable bench's width sweep stands in for it, DR44), and the off-current read from a DC operating point in power-down, which ngspice does not find, so the row reads the current after 1 s in power-down instead (DR43). The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
 
@@ -97,18 +97,18 @@ pangap::trim_code 1.0430 1.0433 12 $pangap::design   ;# code 16, flag ok
 
 ## Running
 
-The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT. `make plots` also installs matplotlib into build/venv. The two commands below install the Debian packages they use, build the netlists from the schematics and the stage's layout, and run.
+The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT. `make plots` also installs matplotlib into build/venv. The two commands below install the Debian packages they use, build the netlists from the schematics and the layouts of the drawn cells, and run.
 
 ```
 make signoff    # signoff run on every configuration in signoff/, every bench at every corner
 make test       # tests of the product Tcl
 ```
 
-`make signoff` runs signoff/pangap.toml (the whole circuit, kind models) and signoff/pangap_dvbe.toml (the drawn summing stage, kind analog) and leaves each log in build/signoff-NAME.log. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make signoff` runs signoff/pangap.toml (the whole circuit, kind models) and one configuration of kind analog for each drawn cell (signoff/pangap_dvbe.toml, pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml), and leaves each log in build/signoff-NAME.log. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml), with the summing stages extracted: slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, ss at 85 C and 3.0 V, where the noise has the least margin, and tt at -40 C and 3.0 V with bcs resistors against wcs capacitors and HBT. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with the stages extracted. `make records` writes doc/records.md with the model (section Model above), and `make plots` redraws the datasheet curves from the last `make signoff` (section Curves). `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
-The summing stage is drawn by `make layout`, which runs layout/pangap_dvbe.tcl in Magic and writes build/layout/pangap_dvbe.gds. The build needs PYTHON_EXE (KLayout's Python), fails on any error in Magic's log and on a GDS without the EXTBlock and nSD marks that the script adds after `gds write`, and then removes the GDS. `make rules` prints the project's own measurement of LU.b and of the space beside wide lines (layout/rules.py) on the built GDS. `signoff run signoff/pangap_dvbe.toml --only drc,lvs` checks it against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/pangap_dvbe_layout.png from the GDS.
+`make layout` draws the summing stage, the PTAT core, the IPTAT cell and VBE1, each by its own Magic script (layout/CELL.tcl), which sources the shared drawing procedures of layout/draw.tcl and writes build/layout/CELL.gds. The build needs PYTHON_EXE (KLayout's Python), fails on any error in a script's log and on a GDS without the EXTBlock and nSD marks that the script adds after `gds write`, and then removes the GDS. `make rules` prints the project's own measurement of LU.b and of the space beside wide lines (layout/rules.py) on the stage's GDS, and each drawn cell's configuration runs the same measurement on its own GDS. `signoff run signoff/CELL.toml --only drc,lvs` checks a cell against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/CELL_layout.png from each GDS.
 
 ## Curves
 
@@ -122,7 +122,7 @@ The benches leave their curves in their run folders under build/signoff/pangap/s
 | startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner |
 | trim_step.png | model, dac_table.txt at tt_27c_3v3 | VREF step between neighbouring slope codes at 27 C, for the VBE1 block run and the Verilog-A model |
 | enable_timing.png | enable, enable_wave.txt of sequences 1 and 3 | vdd, enable, VREF and ready_n around the 20 µs enable cycle and the supply dip, at each corner and temperature; a run that stopped would be left out and named in the title |
-| pangap_dvbe_layout.png | the GDS of `make layout` | the drawn summing stage |
+| CELL_layout.png | the GDS of `make layout` | each drawn cell: pangap_dvbe, pangap_ptat, pangap_iptat and pangap_vbe1 |
 
 Each title names the netlists behind the curves and the run that made them. The script reads every file it needs before it writes any figure, and stops with the name of each file that is missing or malformed. The output of `signoff sim` is plotted by naming its folder, its corners and the figures it holds, for example `make plots PLOT_RUN=build/sim/tt PLOT_ARGS="--corners tt_27c_3v3 noise_density"`.
 
@@ -131,13 +131,13 @@ Each title names the netlists behind the curves and the run that made them. The 
 | folder | holds |
 |---|---|
 | cells/ | the xschem schematics and symbols of the leaf cells |
-| layout/ | the Magic script that draws pangap_dvbe, the check of its marks, the project's measurement of two kit rules, and the plot script |
+| layout/ | the Magic script of each drawn cell, the drawing procedures they share, the check of the marks, the project's measurement of two kit rules, and the plot script |
 | netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
 | benches/ | the ngspice decks and Tcl command benches of the sign-off configurations, and the simulator options that every deck includes |
 | tcl/ | the trim procedure, the design constants, the noise-share measurement, the model fit and the bench helpers |
 | models/ | the Verilog-A model of the macro |
 | tools/ | the characterisation and resistor runs, the datasheet plots and the long records |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configurations of the corner crossings and the long mismatch runs, run outside CI |
 | tests/ | tests of the product Tcl, their cases and the planted faults |
 | doc/ | datasheet, design review table, design notes, long records and the plots |

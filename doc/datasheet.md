@@ -124,9 +124,24 @@ All curves below come from the same `make signoff` run, drawn by `make plots` (t
 
 ## Layout
 
-The four summing stages are drawn (layout/pangap_dvbe.tcl, Magic). One stage measures 354.4 by 134.2 µm (47 563 µm²), so the four take 0.19 mm² before the bias cells are added. The stage is checked with zero DRC errors against the kit's KLayout deck and matches its schematic in netgen (signoff run of signoff/pangap_dvbe.toml). The bias cells and VBE1 are not drawn yet, so the macro has no outline or pin placement yet.
+Every leaf cell is drawn, each by its own Magic script (layout/CELL.tcl). Each is checked with zero DRC errors against the kit's KLayout deck and matches its schematic in netgen (signoff run of signoff/CELL.toml). The macro is not assembled yet, so it has no outline or pin placement, and the whole-circuit figures above are from the stages extracted and the other cells as schematics.
+
+| cell | size (µm) | area (µm²) | matching |
+|---|---|---|---|
+| pangap_dvbe, four in the macro | 354.4 by 134.2 | 47 563 | Q1 in the centre of its eight Q8, PMOS sources and cascodes common-centroid with dummies, split sink interdigitated, buffer pair common-centroid |
+| pangap_ptat | 129.6 by 99.0 | 12 826 | Q1 in the centre of its eight Q8, the PMOS mirrors common-centroid with dummies |
+| pangap_iptat | 175.9 by 52.4 | 9 215 | the mirror pairs interdigitated with dummies, the four rppd segments side by side |
+| pangap_vbe1 | 253.9 by 261.0 | 66 278 | the DAC's binary mirror units in one common-centroid array with dummies, the diode beside its capacitors, the receivers and logic apart from both |
+
+The cells add up to 0.28 mm² before the rails and wiring of the macro.
 
 ![the drawn summing stage](plots/pangap_dvbe_layout.png)
+
+![the PTAT core](plots/pangap_ptat_layout.png)
+
+![the IPTAT cell](plots/pangap_iptat_layout.png)
+
+![VBE1](plots/pangap_vbe1_layout.png)
 
 | stage port | function |
 |---|---|

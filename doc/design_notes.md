@@ -248,3 +248,19 @@ With the 18 by 18 µm DLC, ready_n fell 6.7 µs after the end of the supply dip 
 The power-down current is read from a run that powers up with enable low, so that no core switches off in it; all six of those runs finish (sequence 5). A `.options` line inside `.if` applies to every branch of a deck, so the shunt is set once for the whole enable deck and commented there.
 
 The clean-clone run of .ci/run with the enable bench took 17 min 42 s on 8 cores, against the 30 minutes it aims at (DR45; the run of commit 19c92fb, whose tree differs from this one in this sentence only). The enable bench's 30 runs cost about an hour of CPU time, of which its stopped runs end early. Once every power-down finished (chgtol), the clean-clone run of commit b0bb77c took 28 min 19 s (exit 0, SIGNOFF PASS for both configurations), while layout work and the end of `make records` shared the 8 cores. Its spec check took 1385 s, of which the enable bench took the last 14.5 minutes: its six runs of sequence 1 took 382 to 502 s each. The slow enable edge, the last event of that sequence, then became a sequence of its own (seq 6: ramp, enable low from 40 µs, a 10 µs rising edge from 50 µs), and sequence 1 ends at 165 µs; run alone, sequence 1 at ss_m40c_3v0, -40 C took 286 s and gave the same figures (ready_n 21.0 µs after the enable cycle, VREF settled 11.0 µs after enable). The plots in doc/plots come from that clean-clone run; the window of the enable cycle is the same in both forms of sequence 1.
+
+## Leaf layouts
+
+pangap_ptat, pangap_iptat and pangap_vbe1 are drawn, each by its own Magic script, and the drawing procedures of the stage's script moved to layout/draw.tcl, which every script sources and which places nothing. The stage's GDS built from the moved procedures is the same as before on every layer (KLayout XOR of the two files). Each cell has a configuration of kind analog with one row on its extraction at the three corners, and each gives SIGNOFF PASS with zero DRC errors and an LVS match (signoff run of signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml on this version). Every row moved by less than 0.02 % from the schematic, because the rows are DC figures and the extraction adds capacitance only, besides the small shifts below.
+
+| cell | row | schematic | extraction |
+|---|---|---|---|
+| pangap_ptat | core branch at 27 C, tt, ss and ff (µA) | 4.0025, 3.1841, 5.3574 | 4.0031, 3.1847, 5.3581 |
+| pangap_iptat | IPTAT current, tt, ss and ff (µA) | 4.0959, 4.1897, 4.0600 | 4.0959, 4.1897, 4.0600 |
+| pangap_vbe1 | VBE1 at code 16, tt 27 C, ss -40 C, ff 85 C (V) | 0.598998, 0.705241, 0.507867 | 0.599107, 0.705331, 0.507982 |
+
+The kit's generator places the gate Metal2 of a 1 by 0.5 µm PMOS 0.15 µm from its contact stripes (M2.b), so S1S in the PTAT core is drawn without its own tap ring and gate vias: its well joins S1's ring and its gate leaves on Metal1. The long filter resistors are drawn as equal rppd or rhigh segments in series, which the kit's netgen setup merges into the schematic's single device: XRF of the PTAT core as 25 segments of 23.36 µm, and in VBE1 RF1 and RF2 as 35 by 44 µm, RF3 as 7 by 55 µm, RXR as 32 by 27.5 µm, the divider DIVA, DIVB and DIVH as 20, 10 and 2 segments, BR as 24 and RG as 28. Each extra pair of contact heads adds the card's end resistance, so each of these resistors extracts 0.3 to 1.1 % higher; only the supply divider carries a DC current that matters, and its ratio moves far less. The kit's rule MIM.g allows at most 5625 µm² in one plate, so XCV1 of VBE1 (115 by 115 µm) is drawn as four plates of 57.5 by 57.5 µm. The schematic still holds one device, which LVS matches because parallel capacitors are merged by area; the split belongs in the schematic as well. The kit's sg13g2_pr.gds holds the one-emitter npn13G2 only, so the Nx = 10 diode of VBE1 is made from the kit's KLayout PCell by the script and read as drawn. The generator rounds a width up to 10 nm, so the fingers of MN2 (1.455 µm) and MN1D (1.685 µm) are drawn 5 nm wider, which moves the VBE1 current by 0.4 % and VBE1 by 0.1 mV.
+
+VBE1 measures 66 278 µm², about 10 % over the 0.06 mm² of the plan, mostly in the Metal3 channels between its device rows and in the rhigh strings. The IPTAT cell draws 17.7 µA at tt against the plan's 15 µA, and the diode branch of VBE1 carries 0.82 µA; both come from the schematics, not the layout. The Metal2 to Metal5 row of the rules measurement on the PTAT core counts wide lines instead of a space, because its only line wider than 10 µm, the Metal5 bottom plate of the vbps filter capacitor, has no neighbour over a 10 µm run, so no space exists to print; the IPTAT cell has no such line.
+
+The three cells are not yet simulated extracted in the whole circuit: signoff/pangap.toml has no layout key for them. The three planted circuit faults patch the schematics of pangap_ptat and pangap_vbe1, and once those cells have their layout keys every bench runs their extraction, so a schematic patch would move no figure. The faults must first move to the layout scripts or to netlist/pangap_core.spice, which stays SPICE. The wire loads of pangap_core stand for the bias lines between the cells and stay until the macro is drawn. No input of these cells has an antenna diode, which the macro adds (DR34).
