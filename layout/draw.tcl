@@ -1,3 +1,14 @@
+# a new cell with the kit's npn13G2 read as drawn, because Magic's own npn generator gives
+# GDS that the kit's deck refuses; further GDS files are read the same way
+proc open_cell {name args} {
+    global env
+    gds readonly true
+    gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    foreach path $args {gds read $path}
+    load $name
+    snap internal
+}
+
 # drawing, in um
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -111,6 +122,22 @@ proc tie_dummy {name} {
     rect m1 [expr {[ring_left $name] - 0.08}] [expr {$top - 0.3}] [expr {[ring_right $name] + 0.08}] [expr {$top + 0.67}]
 }
 
+# substrate tie row of pSD with its contact from left to right at y
+proc tie_row {left right y} {
+    rect psd $left [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+    rect psc [expr {$left + 0.2}] [expr {$y - 0.2}] [expr {$right - 0.2}] [expr {$y + 0.2}]
+}
+
+# tie rows at bottom and top joined by a metal1 column 1 um past their right end
+proc substrate_ties {left right bottom top} {
+    foreach y [list $top $bottom] {tie_row $left $right $y}
+    set x [expr {$right + 1.0}]
+    rect m1 [expr {$right - 0.5}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$bottom + 0.3}]
+    rect m1 [expr {$right - 0.5}] [expr {$top - 0.3}] [expr {$x + 0.3}] [expr {$top + 0.3}]
+    vline m1 $x $bottom $top 0.6
+    return $x
+}
+
 # metal1 joint between the tap rings of two neighbours
 proc bridge {left right} {
     rect m1 [expr {[ring_right $left] - 0.08}] [expr {[field $left y] - 1.0}] \
@@ -154,4 +181,27 @@ proc resistor {name type l x y {turn 0} {w 1}} {
         select clear
     }
     centre $name $x $y
+}
+
+# Magic leaves EXTBlock off the poly resistors and nSD off rhigh, so the pSD outline under
+# each point of marks (kind x y) is copied onto those layers in the written GDS (Rhi.b
+# wants nSD equal to pSD)
+proc mark_resistors {out marks} {
+    global env
+    exec $env(PYTHON_EXE) -c {
+import sys
+import klayout.db as db
+path, marks = sys.argv[1], sys.argv[2:]
+layout = db.Layout()
+layout.read(path)
+top = layout.top_cell()
+psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
+for kind, x, y in zip(marks[0::3], marks[1::3], marks[2::3]):
+    probe = db.Region(db.DBox(float(x) - 0.1, float(y) - 0.1, float(x) + 0.1, float(y) + 0.1).to_itype(layout.dbu))
+    outline = psd.interacting(probe)
+    top.shapes(layout.layer(111, 0)).insert(outline)
+    if kind == "rhigh":
+        top.shapes(layout.layer(7, 0)).insert(outline)
+layout.write(path)
+} $out {*}$marks
 }

@@ -1,14 +1,6 @@
 set out build/layout/pangap_iptat.gds
-set kit $env(PDK_ROOT)/ihp-sg13g2
-
-# the kit's npn13G2 is read as drawn, because Magic's own npn generator gives GDS
-# that the kit's deck refuses
-gds readonly true
-gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-load pangap_iptat
-snap internal
-
 source layout/draw.tcl
+open_cell pangap_iptat
 
 # centre of a device of nf fingers of length l placed 1.2 um right of the ring of name
 proc next_to {name nf l} {
@@ -183,14 +175,7 @@ set tie_left [expr {$x_qd - 3.35}]
 set tie_right [expr {$x_qd + 3.35}]
 set tie_top [expr {$y_qd + 3.78 + 1.0}]
 set tie_bottom [expr {$y_qd - 3.33 - 1.0}]
-foreach y [list $tie_top $tie_bottom] {
-    rect psd $tie_left [expr {$y - 0.4}] $tie_right [expr {$y + 0.4}]
-    rect psc [expr {$tie_left + 0.2}] [expr {$y - 0.2}] [expr {$tie_right - 0.2}] [expr {$y + 0.2}]
-}
-set x_tie [expr {$tie_right + 1.0}]
-rect m1 [expr {$tie_right - 0.5}] [expr {$tie_bottom - 0.3}] [expr {$x_tie + 0.3}] [expr {$tie_bottom + 0.3}]
-rect m1 [expr {$tie_right - 0.5}] [expr {$tie_top - 0.3}] [expr {$x_tie + 0.3}] [expr {$tie_top + 0.3}]
-vline m1 $x_tie $tie_bottom $tie_top 0.6
+set x_tie [substrate_ties $tie_left $tie_right $tie_bottom $tie_top]
 stack $x_tie $y_vss 1 3
 column $x_qd [list $y_qd $y_vss]
 
@@ -247,23 +232,7 @@ select top cell
 file mkdir [file dirname $out]
 gds write $out
 
-# Magic leaves EXTBlock off rppd, so copy its pSD outline onto that layer in the written GDS
 set marks {}
 foreach y $y_res {lappend marks rppd $x_res $y}
-exec $env(PYTHON_EXE) -c {
-import sys
-import klayout.db as db
-path, marks = sys.argv[1], sys.argv[2:]
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
-psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
-for kind, x, y in zip(marks[0::3], marks[1::3], marks[2::3]):
-    probe = db.Region(db.DBox(float(x) - 0.1, float(y) - 0.1, float(x) + 0.1, float(y) + 0.1).to_itype(layout.dbu))
-    outline = psd.interacting(probe)
-    top.shapes(layout.layer(111, 0)).insert(outline)
-    if kind == "rhigh":
-        top.shapes(layout.layer(7, 0)).insert(outline)
-layout.write(path)
-} $out {*}$marks
+mark_resistors $out $marks
 quit -noprompt

@@ -20,12 +20,8 @@ cell.name = "npn13G2_nx10"
 layout.delete_cell(pcell.cell_index())
 layout.write(sys.argv[1])
 } $npn
-gds readonly true
-gds read $npn
-load pangap_vbe1
-snap internal
-
 source layout/draw.tcl
+open_cell pangap_vbe1 $npn
 
 # every metal2 to metal4 wire is recorded with its net for the spacing check at the end
 set drawn {}
@@ -871,10 +867,7 @@ foreach k {1 5 9} {
 }
 set tie_left [expr {$qx - 3.35}]
 set tie_right [expr {$qx + 20.0}]
-foreach y [list [expr {$y_q + 4.78}] [expr {$y_q - 4.33}]] {
-    rect psd $tie_left [expr {$y - 0.4}] $tie_right [expr {$y + 0.4}]
-    rect psc [expr {$tie_left + 0.2}] [expr {$y - 0.2}] [expr {$tie_right - 0.2}] [expr {$y + 0.2}]
-}
+foreach y [list [expr {$y_q + 4.78}] [expr {$y_q - 4.33}]] {tie_row $tie_left $tie_right $y}
 set x [expr {$tie_left - 1.0}]
 rect m1 $x [expr {$y_q - 4.73}] [expr {$tie_left + 0.5}] [expr {$y_q - 3.93}]
 rect m1 $x [expr {$y_q + 4.38}] [expr {$tie_left + 0.5}] [expr {$y_q + 5.18}]
@@ -979,22 +972,5 @@ if {[llength $bad]} {error "wires closer than the check allows:\n[join $bad \n]"
 select top cell
 gds write $out
 
-# Magic leaves EXTBlock off both poly resistors and nSD off rhigh, so copy their pSD
-# outline onto those layers in the written GDS (Rhi.b wants nSD equal to pSD)
-exec $env(PYTHON_EXE) -c {
-import sys
-import klayout.db as db
-path, marks = sys.argv[1], sys.argv[2:]
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
-psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
-for kind, x, y in zip(marks[0::3], marks[1::3], marks[2::3]):
-    probe = db.Region(db.DBox(float(x) - 0.1, float(y) - 0.1, float(x) + 0.1, float(y) + 0.1).to_itype(layout.dbu))
-    outline = psd.interacting(probe)
-    top.shapes(layout.layer(111, 0)).insert(outline)
-    if kind == "rhigh":
-        top.shapes(layout.layer(7, 0)).insert(outline)
-layout.write(path)
-} $out {*}$marks
+mark_resistors $out $marks
 quit -noprompt

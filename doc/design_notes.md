@@ -251,7 +251,7 @@ The clean-clone run of .ci/run with the enable bench took 17 min 42 s on 8 cores
 
 ## Leaf layouts
 
-pangap_ptat, pangap_iptat and pangap_vbe1 are drawn, each by its own Magic script, and the drawing procedures of the stage's script moved to layout/draw.tcl, which every script sources and which places nothing. The stage's GDS built from the moved procedures is the same as before on every layer (KLayout XOR of the two files). Each cell has a configuration of kind analog with one row on its extraction at the three corners, and each gives SIGNOFF PASS with zero DRC errors and an LVS match (signoff run of signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml on this version). Every row moved by less than 0.02 % from the schematic, because the rows are DC figures and the extraction adds capacitance only, besides the small shifts below.
+pangap_ptat, pangap_iptat and pangap_vbe1 are drawn, each by its own Magic script, and the drawing procedures of the stage's script moved to layout/draw.tcl, which every script sources and which places nothing, with those the new scripts share: opening the cell with the kit's npn13G2 read as drawn, the substrate tie rows and the EXTBlock and nSD marks written after `gds write`. The GDS of every cell built from the shared procedures is the same on every layer as the one its script drew before they were shared (KLayout XOR of the two files). Each cell has a configuration of kind analog with one row on its extraction at the three corners, and each gives SIGNOFF PASS with zero DRC errors and an LVS match (signoff run of signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml on this version). Every row moved by less than 0.02 % from the schematic, because the rows are DC figures and the extraction adds capacitance only, besides the small shifts below.
 
 | cell | row | schematic | extraction |
 |---|---|---|---|
