@@ -1,6 +1,8 @@
 pangap iptat bench: the IPTAT current copied out of vbq and vbqc on the real bias
 .include $ROOT/build/netlist/pangap_ptat.spice
 .include $ROOT/build/netlist/pangap_vbe1.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/enabled.spice
 .include $ROOT/benches/options.spice
 .include $ROOT/benches/shunt.spice
 
@@ -10,25 +12,8 @@ rsupply supply vdd 10
 xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pd pd_n pangap_ptat
 xiptat vdd 0 vbp vbq vbqc vbq pd_n pangap_iptat
 xvbe1 vdd 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref_pd pd pd_n
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref pd pd_n
 + pangap_vbe1
-
-* control pins from a logic supply at the corner's level; the vref pull-down has no load here
-vlogic_supply logic 0 {vlogic}
-renable logic enable 1k
-rready logic ready_n 100k
-rvref_pd vref_pd 0 1meg
-
-* design codes, slope 16 and curv 12
-rts4 trim_slope_4 logic 1k
-rts3 trim_slope_3 0 1k
-rts2 trim_slope_2 0 1k
-rts1 trim_slope_1 0 1k
-rts0 trim_slope_0 0 1k
-rtc3 trim_curv_3 logic 1k
-rtc2 trim_curv_2 logic 1k
-rtc1 trim_curv_1 0 1k
-rtc0 trim_curv_0 0 1k
 
 * wire loads as in pangap_core
 cwire_vbp vbp 0 20f
@@ -41,8 +26,8 @@ cwire_pd pd 0 30f
 cwire_pd_n pd_n 0 30f
 
 * copy of the output unit M5 and M5c into a drain held at 1 v
-xcopy copy_mid vbq vdd vdd sg13_hv_pmos w=30u l=6u ng=2 m=1
-xcopy_cascode copy_drain vbqc copy_mid vdd sg13_hv_pmos w=30u l=3u ng=2 m=1
+xcopy copy_mid vbq vdd vdd sg13_hv_pmos w=30u l=6u ng=2
+xcopy_cascode copy_drain vbqc copy_mid vdd sg13_hv_pmos w=30u l=3u ng=2
 vprobe copy_drain hold 0
 vhold hold 0 1
 

@@ -20,8 +20,8 @@ xvbe1 vdd 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_
 + pangap_vbe1
 
 * a copy of m4 and m4c, the unit source and its cascode, into a sense source held at 1 v
-xcopy copy_mid vbp vdd vdd sg13_hv_pmos w=30u l=6u ng=2 m=1
-xcopy_cascode copy_drain vbpc copy_mid vdd sg13_hv_pmos w=30u l=3u ng=2 m=1
+xcopy copy_mid vbp vdd vdd sg13_hv_pmos w=30u l=6u ng=2
+xcopy_cascode copy_drain vbpc copy_mid vdd sg13_hv_pmos w=30u l=3u ng=2
 vcopy copy_drain hold 0
 vhold hold 0 1
 

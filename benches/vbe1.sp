@@ -1,6 +1,8 @@
 pangap vbe1 bench: vbe1 of the drawn cell on the schematic bias cells, at the design codes
 .include $ROOT/build/netlist/pangap_ptat.spice
 .include $ROOT/build/netlist/pangap_iptat.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/enabled.spice
 .include $ROOT/benches/options.spice
 .include $ROOT/benches/shunt.spice
 
@@ -13,25 +15,8 @@ rcell cell_supply vdd_cell 10
 xptat vdd 0 vbp vbpc vbn vbnc vbps vbp preset_n vbr pd pd_n pangap_ptat
 xiptat vdd 0 vbp vbq vbqc vbq pd_n pangap_iptat
 xvbe1 vdd_cell 0 vbp vbpc vbq vbqc trim_slope_4 trim_slope_3 trim_slope_2 trim_slope_1 trim_slope_0
-+ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref_pd pd pd_n
++ trim_curv_3 trim_curv_2 trim_curv_1 trim_curv_0 vbe vbr preset_n enable ready_n vref pd pd_n
 + pangap_vbe1
-
-* control pins from a logic supply at the corner's level; the vref pull-down has no load here
-vlogic_supply logic 0 {vlogic}
-renable logic enable 1k
-rready logic ready_n 100k
-rvref_pd vref_pd 0 1meg
-
-* design codes, slope 16 and curv 12
-rts4 trim_slope_4 logic 1k
-rts3 trim_slope_3 0 1k
-rts2 trim_slope_2 0 1k
-rts1 trim_slope_1 0 1k
-rts0 trim_slope_0 0 1k
-rtc3 trim_curv_3 logic 1k
-rtc2 trim_curv_2 logic 1k
-rtc1 trim_curv_1 0 1k
-rtc0 trim_curv_0 0 1k
 
 * wire loads of the bias lines as in pangap_core; vbe feeds the first stage's gate
 cwire_vbp vbp 0 20f
