@@ -5,6 +5,7 @@ DRAWN := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CELLS := pangap_ptat pangap_iptat pangap_vbe1 pangap_dvbe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+REDUCED := $(DRAWN:%=build/reduced/%.spice)
 CONFIG := signoff/pangap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := records/pangap_crossings.toml
@@ -16,9 +17,9 @@ MATPLOTLIB := 3.11.2
 PLOT_RUN ?= build/signoff/pangap
 PLOT_ARGS ?=
 
-.PHONY: all setup netlists layout rules plot-layout plots sim test signoff characterise resistors crossings mismatch-trim mismatch-startup records clean
+.PHONY: all setup netlists layout extracted rules plot-layout plots sim test signoff characterise resistors crossings mismatch-trim mismatch-startup records clean
 
-all: netlists layout
+all: netlists layout extracted
 
 # debian packages the project uses; the eda tools and the kit come with the machine
 setup:
@@ -56,6 +57,22 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 	@test -s $@ || { echo "magic wrote no layout, see build/layout/$*.log"; exit 1; }
 	@$(PYTHON_EXE) layout/marks.py $@ $(MARKS_$*) || { echo "$@ lacks the marks added after gds write"; rm -f $@; exit 1; }
 
+extracted: $(REDUCED)
+
+.PRECIOUS: build/extracted/%.spice
+
+# magic's netlist of each drawn cell, matched to its schematic, from the cell's own configuration
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	@mkdir -p build/extracted
+	@rm -f $@
+	signoff extract signoff/$*.toml $* >build/extracted/$*.log 2>&1 \
+	  || { cat build/extracted/$*.log; echo "signoff extract failed for $*"; rm -f $@ build/reduced/$*.spice; exit 1; }
+	@grep -q '^\* $*, extracted by Magic$$' $@ || { echo "$@ is not magic's netlist"; rm -f $@; exit 1; }
+
+# the netlist that the whole-circuit benches simulate: dummies dropped, units and segments merged
+build/reduced/%.spice: build/extracted/%.spice build/netlist/%.spice tcl/reduce.tcl tools/reduce.tcl
+	tclsh tools/reduce.tcl build/extracted/$*.spice build/netlist/$*.spice $@
+
 # the project's measurement of LU.b and the space beside wide lines; signoff's drc judges the kit's rules
 rules: $(LAYOUT)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
@@ -78,14 +95,14 @@ $(VENV)/matplotlib-$(MATPLOTLIB):
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==$(MATPLOTLIB)
 	touch $@
 
-sim: netlists layout
+sim: netlists layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, each with its own log; the last line of each is its verdict
-signoff: netlists layout
+signoff: netlists layout extracted
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -101,21 +118,21 @@ resistors: netlists
 	tclsh tools/resistors.tcl
 
 # corner crossings, outside ci; the log and the row table stay in build/ whatever the verdict
-crossings: netlists layout
+crossings: netlists layout extracted
 	signoff run $(CROSSINGS) -j $(JOBS) -v --out build/crossings >build/crossings.log 2>&1; \
 	  status=$$?; cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; \
 	  tail -n 1 build/crossings.log; exit $$status
 
 # long mismatch runs on the extracted stages, recorded in the design notes
-mismatch-trim: netlists layout
+mismatch-trim: netlists layout extracted
 	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --samples 200 -j $(JOBS) --out build/mismatch/trim
 
-mismatch-startup: netlists layout
+mismatch-startup: netlists layout extracted
 	signoff sim records/pangap_startup_mismatch.toml startup --corner ss_m40c_3v0 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup
 
 # long records with the model, written to doc/records.md
-records: netlists layout
+records: netlists layout extracted
 	tclsh tools/records.tcl
 
 clean:

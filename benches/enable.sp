@@ -57,13 +57,14 @@ if seq = 5
   * without a shunt at every node. The macro is powered up into power-down instead and held there
   * for 1 s, so that a node that floats for milliseconds has settled too; the current at 1 s,
   * shunts included, is read with its change over the last half second, every trim bit low, then
-  * every bit high. With a step limit of 20 ms the least step is 25 fs, too long for an enable
+  * every bit high. The step limit of 5 ms sets ngspice's least step to 6.25 fs; at 20 ms (25 fs)
+  * the extracted circuit stopped at ff, -40 C. Such a least step is still too long for an enable
   * edge, so this run has none
   save v(vdd) i(vsupply)
   alterparam slope=0
   alterparam curv=0
   reset
-  tran 50n 1 0 20m
+  tran 50n 1 0 5m
   let n = length(time) - 1
   let half = vecmax((time le 0.5)*vector(length(time)))
   let idd_low_na = -i(vsupply)[n]*1e9
@@ -74,7 +75,7 @@ if seq = 5
   alterparam slope=31
   alterparam curv=15
   reset
-  tran 50n 1 0 20m
+  tran 50n 1 0 5m
   let n = length(time) - 1
   let half = vecmax((time le 0.5)*vector(length(time)))
   let idd_high_na = -i(vsupply)[n]*1e9

@@ -532,10 +532,10 @@ res_pin RF2 34 1 ct vbq
 
 # nmos mirrors of the mix node: MN1 and MN1D in one column, MN2 and MN2B in the next
 set y_n [expr {$bottom - 1.2}]
-mos MN1 sg13_hv_nmos 58.89 [expr {$y_n - 11.88}] 2 40 2 8
-mos MN1D sg13_hv_nmos 58.89 [expr {[bottom_of MN1] - 1.2 - 5.3}] 1.685 40 2 4
-mos MN2 sg13_hv_nmos [expr {58.89 + 81.78 + 1.2}] [expr {$y_n - 14.49}] 1.455 40 2 12
-mos MN2B sg13_hv_nmos [field MN2 x] [expr {[bottom_of MN2] - 1.2 - 1.375}] 1.57 40 2 1
+mos MN1 sg13_hv_nmos 58.89 [expr {$y_n - 12.04}] 2.04 40 2 8
+mos MN1D sg13_hv_nmos 58.89 [expr {[bottom_of MN1] - 1.2 - 5.36}] 1.72 40 2 4
+mos MN2 sg13_hv_nmos [expr {58.89 + 81.78 + 1.2}] [expr {$y_n - 14.76}] 1.5 40 2 12
+mos MN2B sg13_hv_nmos [field MN2 x] [expr {[bottom_of MN2] - 1.2 - 1.4}] 1.62 40 2 1
 mos MHN sg13_hv_nmos [expr {[ring_right MN2] + 1.2 + 3.2}] [expr {$y_n - 15.84}] 30.5 5 1
 rect m1 [expr {[ring_right MN1] - 0.08}] [expr {$y_n - 6.0}] [expr {[ring_left MN2] + 0.08}] [expr {$y_n - 4.0}]
 rect m1 [expr {[ring_right MN2] - 0.08}] [expr {$y_n - 6.0}] [expr {[ring_left MHN] + 0.08}] [expr {$y_n - 4.0}]
@@ -703,7 +703,7 @@ set bottom [channel cg $bottom {en bias_ok supply_ok timer timer_p vbp {enable s
 # row g: pmos of the enable receiver, power-down, supply and bias checks, up to cg
 set specs {{ST1 sg13_hv_pmos 1 2 1} {ST2 sg13_hv_pmos 1 2 1} {ST3 sg13_hv_pmos 1 2 1} {PDP sg13_hv_pmos 0.5 8 1}
     {PNP sg13_hv_pmos 1 0.5 1} {PP sg13_hv_pmos 1 0.5 1} {SDT sg13_hv_pmos 2 0.5 1} {DIVS sg13_hv_pmos 1 0.5 1}
-    {CT1 sg13_hv_pmos 7.5 6 1} {CA sg13_hv_pmos 4 2 1} {CB sg13_hv_pmos 4 2 1} {CIP sg13_hv_pmos 1 0.5 1}
+    {CT1 sg13_hv_pmos 15 6 2} {CA sg13_hv_pmos 4 2 1} {CB sg13_hv_pmos 4 2 1} {CIP sg13_hv_pmos 1 0.5 1}
     {CI2P sg13_hv_pmos 1 0.5 1} {BC sg13_hv_pmos 7.5 6 1} {BIP sg13_hv_pmos 0.5 20 1} {BI2P sg13_hv_pmos 1 0.5 1}
     {SU sg13_hv_pmos 1 20 1}}
 set x_g [row $x_logic [expr {$bottom - 0.9}] $specs 1]
@@ -764,7 +764,7 @@ pins PNP {cg cg} {vdd pd_n} cg pd_slow
 pins PP {cg cg} {vdd pd} cg pd_n
 pins SDT {cg cg} {vdd timer} cg pd_n
 pins DIVS {cg cg} {vdd div_t} cg pd
-pins CT1 {cg cg} {vdd cmp_tail} cg vbp
+pins CT1 {cg cg cg} {vdd cmp_tail vdd} cg {vbp vbp}
 pins CA {cg cg} {cmp_tail cmp_a} cg vref
 pins CB {cg cg} {cmp_tail cmp_b} cg vdiv
 pins CIP {cg cg} {vdd supply_n} cg cmp_a
@@ -778,8 +778,8 @@ ring_pin ST1 -1 cg vdd
 
 # rhigh strings below cg at the left, both ends up to it
 set x 19.1
-foreach {name l count a b} {RXR 27.5 32 rx vdd DIVA 21.75 20 div_t vdiv DIVB 26.45 10 vdiv div_h
-        DIVH 17.75 2 div_h vss} {
+foreach {name l count a b} {RXR 27.5 32 rx vdd DIVA 22.81 20 div_t vdiv DIVB 25.62 10 vdiv div_h
+        DIVH 11.3 2 div_h vss} {
     set width [expr {($count - 1) * 0.98}]
     set top [expr {[track_y cg vdiv] - 2.0}]
     resistor_string $name rhigh $l $count [expr {$x + $width / 2.0}] [expr {$top - $l / 2.0}] -1

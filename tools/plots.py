@@ -137,11 +137,13 @@ def netlist_source(folders):
     extracted = set()
     for folder in folders:
         path = os.path.join(folder, "cells.spice")
-        extracted.update(re.findall(r"^\* (\S+), extracted by Magic$", read_text(path), re.MULTILINE))
+        extracted.update(re.findall(r"^\* (\S+), extracted by (?:Magic|the project)$", read_text(path), re.MULTILINE))
     if not extracted:
         return "transistors, schematic cells"
     if extracted == {"pangap_dvbe"}:
         return "transistors, extracted summing stages"
+    if extracted == {"pangap_ptat", "pangap_iptat", "pangap_vbe1", "pangap_dvbe"}:
+        return "transistors, every cell extracted"
     return "transistors, extracted " + ", ".join(sorted(extracted))
 
 
