@@ -130,7 +130,7 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR20
      - The model fault and the model's agreement could pass with a wrong model: a patch to the drawn stage moves nothing, and at the design codes the model only interpolates its fit points.
      - high
-     - Model fault in a cell that stays schematic (two slope bits swapped in pangap_vbe1). Agreement rows at other codes and temperatures, and on noise.
+     - Model fault in pangap_vbe1, drawn in its schematic and its layout alike, so that its extraction carries it (the pins trim_slope_1 and trim_slope_0 swapped at their receivers). Agreement rows at other codes and temperatures, and on noise.
      - model bench rows model_between (slope codes 0, 10, 21, 31 and trim_curv 11, 13 between the fit temperatures), model_noise, model_dac_step and model_dac_monotonic; the fault tests/faults/vbe1_slope_bits_swapped.patch, caught by model_dac_monotonic
      - yes
    * - DR21

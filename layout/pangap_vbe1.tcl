@@ -6,11 +6,16 @@ set npn build/layout/npn13G2_nx10.gds
 file mkdir [file dirname $out]
 exec $env(PYTHON_EXE) -c {
 import os
+import shutil
 import sys
+import tempfile
 python = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [python, python + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 sys.modules.setdefault("pya", db)
+# the kit's library writes and removes fixed file names in the temp folder, which breaks
+# two builds that run at once
+tempfile.tempdir = tempfile.mkdtemp(prefix="pangap-pycell-")
 import sg13g2_pycell_lib
 layout = db.Layout()
 layout.dbu = 0.001
@@ -19,6 +24,7 @@ cell = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
 cell.name = "npn13G2_nx10"
 layout.delete_cell(pcell.cell_index())
 layout.write(sys.argv[1])
+shutil.rmtree(tempfile.tempdir)
 } $npn
 source layout/draw.tcl
 open_cell pangap_vbe1 $npn

@@ -19,38 +19,38 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on this version (the clean-clone run of .ci/run), which gave SIGNOFF PASS for signoff/pangap.toml and for signoff/pangap_dvbe.toml. signoff/pangap.toml simulates the whole circuit with the four summing stages extracted from their drawn layout (Magic, capacitance only) and the bias cells and VBE1 as schematics, the xschem netlists with the kit's junction areas and the estimated wire loads of the bias lines. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+Every figure below comes from one run of `make signoff` on this version, which gave SIGNOFF PASS for signoff/pangap.toml and for the configurations of the four drawn cells. signoff/pangap.toml simulates the whole circuit with every leaf extracted from its drawn layout (Magic, capacitance only), through the reduced netlists of `make extracted` (dummies dropped, parallel units and series segments merged, design notes, Whole circuit with every leaf extracted), and with the estimated wire loads of the bias lines between the cells. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| output noise at 100 kHz | at most 60 nV/rtHz | 47.1 nV/rtHz | ss_m40c_3v0 | met, stages extracted |
-| integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.2 µVrms | ff_85c_3v6 | met, stages extracted |
-| box temperature coefficient after trim | at most 30 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met, stages extracted |
-| the same, stretch | at most 10 ppm/C | 6.7 ppm/C | ss_m40c_3v0 | met |
-| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.132 % | tt_27c_3v3 | met, stages extracted |
-| PSRR at DC | at least 55 dB | 64.2 dB | ff_85c_3v6 | met, stages extracted |
-| settling after a 10 µs ramp | at most 20 µs | 9.4 µs | ss_m40c_3v0, -40 C | met, stages extracted |
-| settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met, stages extracted |
-| supply current | at most 400 µA | 281 µA | tt_27c_3v3 | met, stages extracted |
-| VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met, stages extracted |
-| sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met, stages extracted |
-| highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met, stages extracted |
-| phase margin of each buffer loop | at least 45 deg | 90.5 deg | ff_85c_3v6 | met, stages extracted |
-| model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.029 mV | tt_27c_3v3 | met, model against stages extracted |
-| supply current with enable low, every trim bit low or high, 1 s in power-down (project's own) | at most 1 µA | 0.26 µA | ff_85c_3v6, 85 C | met, stages extracted |
-| enable receiver current (project's own) | at most 5 µA | 1.92 µA | ff_85c_3v6, 85 C | met, stages extracted |
-| VREF within 1 % after enable rises (project's own) | at most 20 µs | 11.0 µs | ss_m40c_3v0, -40 C | met, stages extracted |
-| largest VREF error while ready_n is low (project's own) | at most 1 % | 0.98 % | ss_m40c_3v0, 85 C, supply dip | met, stages extracted |
-| the same through the supply dip at -40 C (project's own, DR26) | at most 1 % | 0.72 % | ff_85c_3v6, -40 C | met, stages extracted |
-| ready_n during a 10 µs ramp until VREF is valid (project's own) | at least 70 % of vlogic | 99.99 % | every corner | met, stages extracted |
-| time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 21.0 µs | ss_m40c_3v0, -40 C, enable cycle | met, stages extracted |
-| current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % | ff_85c_3v6, 85 C | met, stages extracted |
+| output noise at 100 kHz | at most 60 nV/rtHz | 47.1 nV/rtHz | ss_m40c_3v0 | met |
+| integrated noise, 10 Hz to 100 kHz | at most 40 µVrms | 19.1 µVrms | ff_85c_3v6 | met |
+| box temperature coefficient after trim | at most 30 ppm/C | 3.6 ppm/C | ff_85c_3v6 | met |
+| the same, stretch | at most 10 ppm/C | 3.6 ppm/C | ff_85c_3v6 | met |
+| VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.173 % | tt_27c_3v3 | met |
+| PSRR at DC | at least 55 dB | 64.8 dB | ff_85c_3v6 | met |
+| settling after a 10 µs ramp | at most 20 µs | 9.4 µs | ss_m40c_3v0, -40 C | met |
+| settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met |
+| supply current | at most 400 µA | 284 µA | tt_27c_3v3 | met |
+| VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met |
+| sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met |
+| highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met |
+| phase margin of each buffer loop | at least 45 deg | 89.4 deg | ss_m40c_3v0 | met |
+| model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.032 mV | tt_27c_3v3 | met |
+| supply current with enable low, every trim bit low or high, 1 s in power-down (project's own) | at most 1 µA | 0.050 µA | ff_85c_3v6, 85 C | met |
+| enable receiver current (project's own) | at most 5 µA | 1.92 µA | ff_85c_3v6, 85 C | met |
+| VREF within 1 % after enable rises (project's own) | at most 20 µs | 11.3 µs | ss_m40c_3v0, -40 C | met |
+| largest VREF error while ready_n is low (project's own) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C, supply dip | met |
+| the same through the supply dip at -40 C (project's own, DR26) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C | met |
+| ready_n during a 10 µs ramp until VREF is valid (project's own) | at least 70 % of vlogic | 99.95 % | every corner | met |
+| time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 21.8 µs | ss_m40c_3v0, -40 C, supply ramp | met |
+| current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % | ff_85c_3v6, 85 C | met |
 
-The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 57.9 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 7.1 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.067 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.11, 0.11 and 0.26 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.282 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml sign off the drawn PTAT core, IPTAT cell and VBE1 alone, each with zero DRC errors, an LVS match, the project's rules measurement on its GDS and one row on its extraction at each corner, fed by the other cells as schematics: the PTAT core's branch current at 27 C (3.18 to 5.36 µA against 3 to 6 µA), the IPTAT current (4.06 to 4.19 µA against 3.28 to 4.92 µA) and VBE1 at slope code 16 (within 0.02 % of the schematic's value at each corner, against 1 %). The benches of signoff/pangap.toml still simulate those three cells as schematics, because their layout keys are not in that configuration yet (design notes, Leaf layouts). Three planted faults are caught: a PTAT core resistor labelled to ground (row function, the op bench's VREF after the ramp; with the control logic the noise bench's operating point of that circuit no longer converges, which is no catch), two slope bits swapped at the VBE1 DAC (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
+The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 53.6 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 6.6 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.070 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.10, 0.08 and 0.27 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.278 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml sign off the drawn PTAT core, IPTAT cell and VBE1 alone, each with zero DRC errors, an LVS match, the project's rules measurement on its GDS and one row on its extraction at each corner, fed by the other cells as schematics: the PTAT core's branch current at 27 C (3.18 to 5.36 µA against 3 to 6 µA), the IPTAT current (4.06 to 4.19 µA against 3.28 to 4.92 µA) and VBE1 at slope code 16 (within 0.01 % of the schematic's value at each corner, against 1 %). Three planted faults, each drawn in the schematic and the layout alike, are caught: a PTAT core resistor taken to ground (row function), the pins trim_slope_1 and trim_slope_0 swapped at their receivers (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
 
 Every row of the specification and every row of the project's own is met, and signoff/pending, which CI prints, is empty. Until the simulator options gained a charge tolerance of 1e-16 C, 8 of the enable bench's 24 transient runs stopped with "timestep too small" as the cores switched off (design notes, Power-down, enable and ready). Two parts of the plan are not built, each after the attempts recorded in the design notes: the latch of the timer's lift, because each of three latches stopped the DC operating point of the benches (the enable bench's width sweep stands in for it, DR44), and the off-current read from a DC operating point in power-down, which ngspice does not find, so the row reads the current after 1 s in power-down instead (DR43). The kit's KLayout deck passed four test layouts of tests/rules.test that break LU.b or the space beside wide lines as the specification words them, so for those two rules the project's measurement is the stricter check (design notes, Kit rules measured by the project).
 
-The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them, with the stages extracted and the control pins driven at vlogic. The long records made with the model are in doc/records.md (`make records`).
+The crossings of the corners and the long mismatch runs are recorded in doc/design_notes.md (Corner crossings, Mismatch runs) with the make targets that made them, on this circuit with every leaf extracted. The long records made with the model are in doc/records.md (`make records`).
 
 ## Model
 
@@ -106,9 +106,9 @@ make test       # tests of the product Tcl
 
 `make signoff` runs signoff/pangap.toml (the whole circuit, kind models) and one configuration of kind analog for each drawn cell (signoff/pangap_dvbe.toml, pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml), and leaves each log in build/signoff-NAME.log. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml), with the summing stages extracted: slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, ss at 85 C and 3.0 V, where the noise has the least margin, and tt at -40 C and 3.0 V with bcs resistors against wcs capacitors and HBT. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with the stages extracted. `make records` writes doc/records.md with the model (section Model above), and `make plots` redraws the datasheet curves from the last `make signoff` (section Curves). `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
+While designing, `make sim BENCH=noise CORNER=tt_27c_3v3` runs one bench at one corner. `make sim BENCH=stage` runs the first summing stage on the real bias cells and VBE1, loaded by a second stage, and prints its ΔVBE, its excess over NF(T)·VT·ln 64 and the buffer's offset (design notes, Summing stage: excess over the ideal ΔVBE). `make crossings` runs the benches once at the crossings of the sign-off corners, which CI does not run (records/pangap_crossings.toml), with every leaf extracted: slow and cold at 3.6 V, fast and hot at 3.0 V, ss transistors with bcs passives and HBT, ff transistors with wcs passives and HBT, ss at 85 C and 3.0 V, where the noise has the least margin, and tt at -40 C and 3.0 V with bcs resistors against wcs capacitors and HBT. It leaves the log in build/crossings.log and the table of rows in build/crossings.md. `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt, and `make mismatch-startup` the startup bench over 30 samples at ss_m40c_3v0 after a 10 µs ramp at both temperature ends, both with every leaf extracted. `make records` writes doc/records.md with the model (section Model above), and `make plots` redraws the datasheet curves from the last `make signoff` (section Curves). `make characterise` sweeps trim_curv at tt and prints the zero-TC slope code for each value. `make resistors` measures the rhigh and rppd temperature coefficients and the rhigh noise alone.
 
-`make layout` draws the summing stage, the PTAT core, the IPTAT cell and VBE1, each by its own Magic script (layout/CELL.tcl), which sources the shared drawing procedures of layout/draw.tcl and writes build/layout/CELL.gds. The build needs PYTHON_EXE (KLayout's Python), fails on any error in a script's log and on a GDS without the EXTBlock and nSD marks that the script adds after `gds write`, and then removes the GDS. `make rules` prints the project's own measurement of LU.b and of the space beside wide lines (layout/rules.py) on the stage's GDS, and each drawn cell's configuration runs the same measurement on its own GDS. `signoff run signoff/CELL.toml --only drc,lvs` checks a cell against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/CELL_layout.png from each GDS.
+`make layout` draws the summing stage, the PTAT core, the IPTAT cell and VBE1, each by its own Magic script (layout/CELL.tcl), which sources the shared drawing procedures of layout/draw.tcl and writes build/layout/CELL.gds. `make extracted` takes Magic's netlist of each cell from `signoff extract` of the cell's own configuration (build/extracted/CELL.spice) and reduces it with tools/reduce.tcl to the netlist that the whole-circuit benches simulate (build/reduced/CELL.spice): dummies whose terminals share one net are dropped, resistor segments in series and units in parallel are merged, and each merged device takes its schematic name. The build needs PYTHON_EXE (KLayout's Python), fails on any error in a script's log and on a GDS without the EXTBlock and nSD marks that the script adds after `gds write`, and then removes the GDS. `make rules` prints the project's own measurement of LU.b and of the space beside wide lines (layout/rules.py) on the stage's GDS, and each drawn cell's configuration runs the same measurement on its own GDS. `signoff run signoff/CELL.toml --only drc,lvs` checks a cell against the kit's DRC deck and its schematic, and `make plot-layout` redraws doc/plots/CELL_layout.png from each GDS.
 
 ## Curves
 
@@ -134,9 +134,9 @@ Each title names the netlists behind the curves and the run that made them. The 
 | layout/ | the Magic script of each drawn cell, the drawing procedures they share, the check of the marks, the project's measurement of two kit rules, and the plot script |
 | netlist/ | pangap_core and pangap, hand-written SPICE above the leaves |
 | benches/ | the ngspice decks and Tcl command benches of the sign-off configurations, and the simulator options that every deck includes |
-| tcl/ | the trim procedure, the design constants, the noise-share measurement, the model fit and the bench helpers |
+| tcl/ | the trim procedure, the design constants, the noise-share measurement, the model fit, the bench helpers and the netlist reduction |
 | models/ | the Verilog-A model of the macro |
-| tools/ | the characterisation and resistor runs, the datasheet plots and the long records |
+| tools/ | the characterisation and resistor runs, the netlist reduction, the datasheet plots and the long records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configurations of the corner crossings and the long mismatch runs, run outside CI |
 | tests/ | tests of the product Tcl, their cases and the planted faults |

@@ -1,6 +1,6 @@
 # pangap: low-noise bandgap reference, IHP SG13G2
 
-pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.28 mA at the typical corner and at most 0.50 mA with enable high, and under 0.3 µA with enable low.
+pangap is a 1.04 V bandgap reference hard macro for the synthesizer and data converters of a sub-GHz radio. VREF is the voltage of one npn13G2 diode plus four stacked ΔVBE stages, each a pair of npn13G2 at a current-density ratio of 64. The stages are summed rather than one ΔVBE being amplified by a resistor ratio, so their noise adds in power and the output noise is 46 nV/rtHz at 100 kHz. A 5-bit code trims the temperature slope at test, from two readings at 27 C and 85 C, and a 4-bit code sets the curvature correction to a fixed design value. The macro runs from 3.0 to 3.6 V and draws 0.28 mA at the typical corner and at most 0.51 mA with enable high, and under 0.06 µA with enable low.
 
 ## Electrical characteristics
 
@@ -18,29 +18,29 @@ vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by t
 | | ss | wcs | wcs | wcs | 3.0 V | 85 C |
 | | tt | bcs | wcs | wcs | 3.0 V | -40 C |
 
-The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this circuit; both with the four summing stages extracted from their layout and the bias cells and VBE1 as schematics. The source column names the bench and, for each extreme, where it occurs.
+The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this version; both with every cell extracted from its layout. The source column names the bench and, for each extreme, where it occurs.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VREF, design codes | trim_slope 16, at the corner's temperature | 1.042 | 1.043 | 1.055 | V | op bench; min at ss, -40 C, 3.0 V, bcs; max at tt, -40 C, 3.0 V, bcs resistors (crossings) |
-| VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0395 | 1.0430 | 1.0454 | V | trim bench, mismatch run |
-| VREF spread after trim | sigma/mean, 30 samples | | | 0.132 | % | trim bench, mismatch run |
-| box temperature coefficient after trim | -40 to 85 C | | 2.2 | 7.3 | ppm/C | trim bench; max at ss, -40 C, 3.6 V (crossings); 6.7 at ss_m40c_3v0 |
-| the same over mismatch | 30 samples at tt_27c_3v3 | | | 7.1 | ppm/C | trim bench, mismatch run |
+| VREF after trim | 27 C, 30 mismatch samples, each trimmed on its own readings | 1.0393 | 1.0429 | 1.0468 | V | trim bench, mismatch run |
+| VREF spread after trim | sigma/mean, 30 samples | | | 0.173 | % | trim bench, mismatch run |
+| box temperature coefficient after trim | -40 to 85 C | | 3.1 | 5.9 | ppm/C | trim bench; max at ss, -40 C, 3.0 V, bcs (crossings); 3.6 at ff_85c_3v6 |
+| the same over mismatch | 30 samples at tt_27c_3v3 | | | 6.6 | ppm/C | trim bench, mismatch run |
 | output noise density | 100 kHz, slope codes 16 and 0 | | 46.1 | 53.4 | nV/rtHz | noise bench; max at ss, 85 C, 3.0 V (crossings) |
 | integrated output noise | 10 Hz to 100 kHz | | 18.9 | 21.9 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
-| PSRR | DC, slope codes 16 and 0 | 62.9 | 66.2 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
-| PSRR | 10 kHz, slope codes 16 and 0 | 57.1 | 58.1 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
-| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 6.5 | 9.4 | µs | startup bench; max at ss_m40c_3v0, -40 C |
+| PSRR | DC, slope codes 16 and 0 | 63.1 | 66.3 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
+| PSRR | 10 kHz, slope codes 16 and 0 | 53.1 | 53.9 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
+| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 7.6 | 10.2 | µs | startup bench; max at ss, -40 C, 3.6 V (crossings); 9.4 at ss_m40c_3v0, -40 C |
 | the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner and crossing |
-| supply current | after start-up, enable high | 157 | 281 | 504 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
+| supply current | after start-up, enable high | 158 | 284 | 509 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
 | output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run, tt_27c_3v3; ss and ff from `make records` |
-| slope trim step | 27 C, neighbouring codes | 2.281 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.282 to 2.299) |
+| slope trim step | 27 C, neighbouring codes | 2.284 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.278 to 2.299) |
 | slope trim range about code 16 | 27 C, codes 0 and 31 | -36.7 | | +34.4 | mV | model bench, VBE1 block run, tt_27c_3v3 |
 | sum of the four ΔVBE stages | 27 C | | 444.1 | | mV | op bench, tt_27c_3v3 |
-| phase margin of the four stage buffers | | 86.5 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
-| model against transistors | VREF, -40 to 85 C, trimmed code | | 0.029 | | mV | model bench, tt_27c_3v3 |
-| model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.11 to 0.26 | | % | model bench, tt_27c_3v3 |
+| phase margin of the four stage buffers | | 86.4 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
+| model against transistors | VREF, -40 to 85 C, trimmed code | | 0.032 | | mV | model bench, tt_27c_3v3 |
+| model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.08 to 0.27 | | % | model bench, tt_27c_3v3 |
 
 The limits that the specification sets on these figures are given in the README's results table.
 
@@ -60,7 +60,7 @@ Every control input is received on the 3.3 V supply at the levels of the kit's 1
 
 ## Output
 
-The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches; each stage buffer has a phase margin of at least 86.6 degrees over the corners and crossings.
+The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches; each stage buffer has a phase margin of at least 86.4 degrees over the corners and crossings.
 
 ## Trim
 
@@ -79,27 +79,27 @@ source tcl/design.tcl
 pangap::trim_code 1.0430 1.0433 12 $pangap::design
 ```
 
-Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 7.1 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 9 to 24 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 11 to 24. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 2 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
+Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to +34.4 mV about code 16, which covers the mismatch spread of the untrimmed part (sigma 6.9 mV at 27 C in the 200-sample run of `make mismatch-trim` at tt_27c_3v3, design notes, Mismatch runs). That run returned codes 8 to 23 and flagged no part, and the 30-sample mismatch run of `make signoff` returned codes 8 to 23. At the crossing of bcs resistors with wcs capacitors and HBT (tt, -40 C, 3.0 V) the design part trims to code 7, so about 1.3 % of the parts made there would need a code below 0 and be flagged (an estimate from the 200-sample spread, not a simulation).
 
 ## Start-up and supply
 
-The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.5 µs of the end of the ramp at both temperature ends of each sign-off corner (startup bench; 9.2 µs at every crossing on the circuit before the control pins). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. Supply dips and sags are simulated by the enable bench (section Power-down and wake-up), where ready_n stays high while VREF is more than 1 % off in every run that finishes.
+The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.4 µs of the end of the ramp at both temperature ends of each sign-off corner and within 10.2 µs at every crossing (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. Supply dips and sags are simulated by the enable bench (section Power-down and wake-up), where ready_n stays high while VREF is more than 1 % off in every run that finishes.
 
-Supply rejection is at least 62.9 dB at DC and 57.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
+Supply rejection is at least 63.1 dB at DC and 53.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
 
 ## Power-down and wake-up
 
-With enable low, every bias line goes to its off rail (vbp, vbpc, vbps, vbq, vbqc, vbr and p2d to vdd, vbn and vbnc to vss), the PTAT core's start-up pull-up is cut, the anodes of the core's diodes and of VBE1 and VREF are pulled to vss, the trim receiver outputs are held at vss, and the preset timer is lifted. The macro then draws leakage only: at most 0.26 µA at ff_85c_3v6, 85 C and 6 to 9 nA at tt and ss, with every trim bit low or every bit high, read 1 s after a power-up with enable low (enable bench, sequence 5; the figure includes 1 pA from each node's 1e-12 S simulator shunt). When enable rises, the start-up and the preset run as after a supply ramp.
+With enable low, every bias line goes to its off rail (vbp, vbpc, vbps, vbq, vbqc, vbr and p2d to vdd, vbn and vbnc to vss), the PTAT core's start-up pull-up is cut, the anodes of the core's diodes and of VBE1 and VREF are pulled to vss, the trim receiver outputs are held at vss, and the preset timer is lifted. The macro then draws leakage only: at most 0.050 µA at ff_85c_3v6, 85 C and 2 to 4 nA elsewhere, with every trim bit low or every bit high, read 1 s after a power-up with enable low (enable bench, sequence 5; the figure includes 1 pA from each node's 1e-12 S simulator shunt). When enable rises, the start-up and the preset run as after a supply ramp.
 
-enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay. In the width sweep (enable bench, sequence 2), pulses of 30 to 120 ns change nothing at every corner and temperature; ready_n rises for a 150 ns pulse at ff_85c_3v6, 85 C, for a 190 ns pulse at tt and ff, 85 C and ff, -40 C, and for a 250 ns pulse everywhere but ss_m40c_3v0, -40 C, where even 250 ns changes nothing. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay re-arms the timer only in part: after the 190 and 250 ns pulses at tt and ff, 85 C and the 250 ns pulse at ff, -40 C, VREF leaves its band for a few microseconds (up to 1.163 V and down to 0.826 V), with ready_n high throughout. After a 20 µs power-down (sequence 1), VREF is within 1 % of its final value 5.5 to 11.0 µs after enable rises. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.76 V rising and 2.56 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.99 % of the logic supply until VREF is valid.
+enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay. In the width sweep (enable bench, sequence 2), pulses of 30 to 190 ns change nothing at every corner and temperature, and ready_n rises only for the 250 ns pulse at ff_85c_3v6, 85 C, and falls again 3.4 µs later. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay can re-arm the timer only in part; in every run ready_n is high whenever VREF is more than 1 % from its settled value (row ready_vref_error). After a 20 µs power-down (sequence 1), VREF is within 1 % of its final value 5.7 to 11.3 µs after enable rises. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.90 V rising and 2.75 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.9 % of the logic supply until VREF is valid.
 
 | parameter | conditions | min | max | unit |
 |---|---|---|---|---|
-| supply current, enable low | every trim bit low or high, -40 and 85 C | 0.006 | 0.26 | µA |
+| supply current, enable low | every trim bit low or high, -40 and 85 C | 0.002 | 0.050 | µA |
 | enable receiver current | enable high | 0.72 | 1.92 | µA |
-| VREF within 1 % after enable rises | after 20 µs low | 5.5 | 11.0 | µs |
-| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or cycle, or a supply dip | 2.8 | 21.0 | µs |
-| largest VREF error while ready_n is low | ramp, enable cycle and pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.98 | % |
+| VREF within 1 % after enable rises | after 20 µs low | 5.7 | 11.3 | µs |
+| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or cycle, or a supply dip | 3.1 | 21.8 | µs |
+| largest VREF error while ready_n is low | ramp, enable cycle and pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.91 | % |
 | current of a power-down switch with enable high | share of the branch it touches | | 0.0003 | % |
 
 The figures come from all 30 runs of the enable bench at the three corners, -40 and 85 C (`make signoff`). The plot below shows the enable cycle and the supply dip at every corner.
@@ -124,14 +124,14 @@ All curves below come from the same `make signoff` run, drawn by `make plots` (t
 
 ## Layout
 
-Every leaf cell is drawn, each by its own Magic script (layout/CELL.tcl). Each is checked with zero DRC errors against the kit's KLayout deck and matches its schematic in netgen (signoff run of signoff/CELL.toml). The macro is not assembled yet, so it has no outline or pin placement, and the whole-circuit figures above are from the stages extracted and the other cells as schematics.
+Every leaf cell is drawn, each by its own Magic script (layout/CELL.tcl). Each is checked with zero DRC errors against the kit's KLayout deck and matches its schematic in netgen (signoff run of signoff/CELL.toml), and the whole-circuit figures above are from every cell extracted. The macro is not assembled yet, so it has no outline or pin placement, and the routing between the cells is stood for by estimated wire loads.
 
 | cell | size (µm) | area (µm²) | matching |
 |---|---|---|---|
 | pangap_dvbe, four in the macro | 354.4 by 134.2 | 47 563 | Q1 in the centre of its eight Q8, PMOS sources and cascodes common-centroid with dummies, split sink interdigitated, buffer pair common-centroid |
 | pangap_ptat | 129.6 by 99.0 | 12 826 | Q1 in the centre of its eight Q8, the PMOS mirrors common-centroid with dummies |
 | pangap_iptat | 175.9 by 52.4 | 9 215 | the mirror pairs interdigitated with dummies, the four rppd segments side by side |
-| pangap_vbe1 | 253.9 by 261.0 | 66 278 | the DAC's binary mirror units in one common-centroid array with dummies, the diode beside its capacitors, the receivers and logic apart from both |
+| pangap_vbe1 | 253.9 by 269.0 | 68 294 | the DAC's binary mirror units in one common-centroid array with dummies, the diode beside its capacitors, the receivers and logic apart from both |
 
 The cells add up to 0.28 mm² before the rails and wiring of the macro.
 
@@ -154,4 +154,4 @@ The cells add up to 0.28 mm² before the rails and wiring of the macro.
 
 ## Model
 
-models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.034 mV over -40 to 85 C at the trimmed code, within 0.063 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.3 % in noise at 100 kHz at slope codes 16, 0 and 31. The VBE1 part of its noise has the pole of the diode's conductance with the capacitance on vbe, which moves with the slope code. It reads the trim pins and enable against 0.6 V. VREF and ready_n follow enable with no delay, because OpenVAF has no working timer or transition filter, so the model has no wake-up time, no start-up and no supply dependence but the release of ready_n without a supply. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.
+models/pangap.va is a Verilog-A model of the macro for OpenVAF, with the same pins. It covers the trim codes, temperature, the output resistance and white and 1/f output noise, with parameters fitted by the model bench from block runs at the corner of the run. At tt_27c_3v3 it agrees with the transistors within 0.032 mV over -40 to 85 C at the trimmed code, within 0.070 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between its fit temperatures, and within 0.3 % in noise at 100 kHz at slope codes 16, 0 and 31. The VBE1 part of its noise has the pole of the diode's conductance with the capacitance on vbe, which moves with the slope code. It reads the trim pins and enable against 0.6 V. VREF and ready_n follow enable with no delay, because OpenVAF has no working timer or transition filter, so the model has no wake-up time, no start-up and no supply dependence but the release of ready_n without a supply. The README gives its use in a system simulation, and doc/records.md holds the long records made with it.

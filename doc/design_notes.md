@@ -167,37 +167,37 @@ The first clean-clone run of .ci/run with these options took 31 min 10 s on 8 co
 
 ## Corner crossings
 
-`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml) with the four summing stages extracted. Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on the present circuit, with the trim pins driven at vlogic through their receivers and enable high, and the present options (chgtol included); its verdict is SIGNOFF PASS. The previous run, on the circuit before the control pins, differed by at most 0.1 nV/rtHz in noise, 0.1 ppm/C in the box after trim, 0.1 dB in PSRR, 0.7 µs in settling and 4.1 deg in phase margin, and gave the same trim codes; the supply current rose by 8 to 20 µA, the trim receivers' loads and the ready logic.
+`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml). Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on this circuit with every leaf extracted (reduced netlists, Whole circuit with every leaf extracted), the trim pins driven at vlogic through their receivers and enable high; its verdict is SIGNOFF PASS, and it took about 3 minutes on 8 cores. The previous run, with the summing stages extracted and the other leaves as schematics, gave the same noise within 0.1 nV/rtHz, 3.5 to 4.5 dB more PSRR at 10 kHz, settling within 1.0 µs and phase margins within 0.1 deg of these; it trimmed to codes 16, 15, 15, 15, 16 and 7, and drew 1 to 6 µA less.
 
 | row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs | tt, -40 C, 3.0 V, bcs res, wcs cap and HBT |
 |---|---|---|---|---|---|---|---|
 | noise at 100 kHz (nV/rtHz) | at most 60 | 46.8 | 44.1 | 38.9 | 52.4 | 53.4 | 38.0 |
 | integrated noise (µVrms) | at most 40 | 18.0 | 19.2 | 15.7 | 21.3 | 21.9 | 15.5 |
-| box after trim (ppm/C) | at most 30 | 7.3 | 3.0 | 5.0 | 0.8 | 6.7 | 1.9 |
-| trim code | 0 to 31, no flag | 16 | 15 | 15 | 15 | 16 | 7 |
-| PSRR at DC (dB) | at least 55 | 68.8 | 62.9 | 65.3 | 64.5 | 64.4 | 64.7 |
-| PSRR at 10 kHz (dB) | at least 40 | 58.1 | 58.4 | 59.2 | 57.1 | 57.3 | 58.9 |
-| settling after a 10 µs ramp (µs) | at most 20 | 9.3 | 6.8 | 5.4 | 7.6 | 7.7 | 5.9 |
+| box after trim (ppm/C) | at most 30 | 1.1 | 3.8 | 5.9 | 1.3 | 0.8 | 1.4 |
+| trim code | 0 to 31, no flag | 15 | 15 | 15 | 15 | 15 | 7 |
+| PSRR at DC (dB) | at least 55 | 68.9 | 63.1 | 65.4 | 65.4 | 64.4 | 64.8 |
+| PSRR at 10 kHz (dB) | at least 40 | 53.6 | 54.9 | 55.3 | 53.1 | 53.2 | 55.0 |
+| settling after a 10 µs ramp (µs) | at most 20 | 10.2 | 7.3 | 5.4 | 7.3 | 8.7 | 6.1 |
 | settling after a 1 ms ramp (µs) | at most 20 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VREF at the design codes (V) | 1.00 to 1.15 | 1.046 | 1.043 | 1.042 | 1.047 | 1.047 | 1.055 |
-| supply current (µA) | none | 163 | 491 | 250 | 314 | 298 | 251 |
+| VREF at the design codes (V) | 1.00 to 1.15 | 1.046 | 1.044 | 1.042 | 1.048 | 1.047 | 1.055 |
+| supply current (µA) | none | 164 | 497 | 252 | 317 | 302 | 254 |
 | highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 | 0.83 |
-| least phase margin (deg) | at least 45 | 95.4 | 90.4 | 86.5 | 92.3 | 91.1 | 91.1 |
+| least phase margin (deg) | at least 45 | 95.4 | 90.3 | 86.4 | 92.3 | 91.1 | 91.1 |
 | ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 | 0.73 |
-| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.1 | 154.5 | 175.2 | 215.6 | 152.3 |
-| stage 1 input (V) | 0.45 to 1.1 | 0.705 | 0.508 | 0.702 | 0.511 | 0.511 | 0.712 |
+| ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 | 152.3 |
+| stage 1 input (V) | 0.45 to 1.1 | 0.706 | 0.508 | 0.702 | 0.512 | 0.511 | 0.713 |
 
-Every row is met at every crossing, and every transient ran to its end. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.4 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.4 nV/rtHz above it. The crossing of bcs resistors with wcs HBT needs slope code 7, nine codes (about 21 mV at 27 C) below the centre, and has the highest VREF at the design codes (1.055 V). The code lies inside the DAC's range, and the architecture's trim range budgeted 16 mV for such a crossing, so the margin left for mismatch is smaller there. The supply current reaches 491 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
+Every row is met at every crossing, and every transient ran to its end. The noise at ss, 85 C and 3.0 V is the highest of any corner run. It meets the limit but lies 3.4 nV/rtHz above the design target of 50 nV/rtHz, and ff, 85 C with wcs passives lies 2.4 nV/rtHz above it. The crossing of bcs resistors with wcs HBT needs slope code 7, nine codes (about 21 mV at 27 C) below the centre, and has the highest VREF at the design codes (1.055 V). The code lies inside the DAC's range, and the architecture's trim range budgeted 16 mV for such a crossing, so the margin left for mismatch is smaller there. The supply current reaches 497 µA at ff, 85 C, 3.0 V with bcs passives, where rhigh is low and Iu is near its highest. No row judges it there, because the specification bounds the current at tt alone. No block stopped working at a crossing, so no crossing was added as a row.
 
 ## Mismatch runs
 
-Both long runs use the extracted stages, the present DAC and the control pins driven at vlogic, as the sign-off run does, with the present options (trtol = 1, chgtol = 1e-16, itl1 = 1000 and the shunt of benches/shunt.spice).
+Both long runs simulate every leaf extracted, through the reduced netlists, with the present DAC widths, supply check and control pins driven at vlogic, as the sign-off run does, and with the present options (trtol = 1, chgtol = 1e-16, itl1 = 1000 and the shunt of benches/shunt.spice).
 
-`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. In the run on this circuit, 198 samples finished; in two (146 and 157) the operating point at -40 C that starts the bench's temperature sweep failed (gmin, source stepping and the transient operating point), after their readings and trim codes were made. The sweep now runs down from 85 C, whose operating point converges; the sweep decks of those two samples, run again alone that way, give 4.45 and 6.06 ppm/C, and the same deck of sample 1 gives the same box and VREF either way (2.1909 and 2.1908 ppm/C). The figures below join the 198 samples with those two. Untrimmed, VREF at code 16 spreads with a sigma of 7.1 mV at 27 C (1.0245 to 1.0584 V). The trim procedure returned codes 9 to 24 (sigma 3.3 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.83 and 7.90 ppm/C (sigma 1.76 ppm/C), and VREF at 27 C lies between 1.0387 and 1.0463 V with a sigma/mean of 0.144 % (1.50 mV), against 0.2 % for a 3-sigma spread of 0.6 %. The run before the control pins gave a sigma of 6.6 mV untrimmed, codes 7 to 24, 0.84 to 8.73 ppm/C and 0.154 %; the earlier run on the schematic stages and the old DAC widths gave codes 10 to 24 and 0.155 %.
+`make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Every sample finished, in about 7 minutes on 8 cores; the sweep runs down from 85 C, because in an earlier run on the schematic leaves two samples' operating points at -40 C failed, and it gave the same box either way on the samples tried. Untrimmed, VREF at code 16 spreads with a sigma of 6.9 mV at 27 C (1.0283 to 1.0611 V). The trim procedure returned codes 8 to 23 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.79 and 7.38 ppm/C (sigma 1.60 ppm/C), and VREF at 27 C lies between 1.0393 and 1.0468 V with a sigma/mean of 0.145 % (1.51 mV), against 0.2 % for a 3-sigma spread of 0.6 %. The run on the schematic leaves, before the supply check and the DAC widths changed, gave a sigma of 7.1 mV untrimmed, codes 9 to 24, 0.83 to 7.90 ppm/C and 0.144 %.
 
-`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml), on the present circuit with the trim pins and enable driven at vlogic. Every sample starts and settles. Settling takes 8.6 to 10.2 µs at -40 C and 7.4 to 10.8 µs at 85 C, against 20 µs. The settled VREF lies between 1.031 and 1.056 V at -40 C and between 1.025 and 1.062 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch after settling in every sample, and the filter presets at most 7.2e-4 % of the VBE1 diode current in the nominal run. The run before the control pins gave 8.3 to 9.8 µs and 7.3 to 10.7 µs.
+`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml), with the trim pins and enable driven at vlogic. Every sample starts and settles. Settling takes 8.6 to 10.1 µs at -40 C and 8.6 to 13.8 µs at 85 C (sample 24), against 20 µs. The settled VREF lies between 1.037 and 1.058 V at -40 C and between 1.031 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch after settling in every sample, and the filter presets at most 7.6e-4 % of the VBE1 diode current. The run on the schematic leaves gave 8.6 to 10.2 µs and 7.4 to 10.8 µs.
 
-The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.3 codes of the 200-sample run, code 0 lies 2.1 sigma below it, so about 2 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
+The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.1 codes of the 200-sample run, code 0 lies 2.2 sigma below it, so about 1.3 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
 
 ## Power-down, enable and ready
 
@@ -257,10 +257,52 @@ pangap_ptat, pangap_iptat and pangap_vbe1 are drawn, each by its own Magic scrip
 |---|---|---|---|
 | pangap_ptat | core branch at 27 C, tt, ss and ff (µA) | 4.0025, 3.1841, 5.3574 | 4.0031, 3.1847, 5.3581 |
 | pangap_iptat | IPTAT current, tt, ss and ff (µA) | 4.0959, 4.1897, 4.0600 | 4.0959, 4.1897, 4.0600 |
-| pangap_vbe1 | VBE1 at code 16, tt 27 C, ss -40 C, ff 85 C (V) | 0.598998, 0.705241, 0.507867 | 0.599107, 0.705331, 0.507982 |
+| pangap_vbe1 | VBE1 at code 16, tt 27 C, ss -40 C, ff 85 C (V) | 0.599311, 0.705493, 0.508231 | 0.599344, 0.705522, 0.508257 |
 
-The kit's generator places the gate Metal2 of a 1 by 0.5 µm PMOS 0.15 µm from its contact stripes (M2.b), so S1S in the PTAT core is drawn without its own tap ring and gate vias: its well joins S1's ring and its gate leaves on Metal1. The long filter resistors are drawn as equal rppd or rhigh segments in series, which the kit's netgen setup merges into the schematic's single device: XRF of the PTAT core as 25 segments of 23.36 µm, and in VBE1 RF1 and RF2 as 35 by 44 µm, RF3 as 7 by 55 µm, RXR as 32 by 27.5 µm, the divider DIVA, DIVB and DIVH as 20, 10 and 2 segments, BR as 24 and RG as 28. Each extra pair of contact heads adds the card's end resistance, so each of these resistors extracts 0.3 to 1.1 % higher; only the supply divider carries a DC current that matters, and its ratio moves far less. The kit's rule MIM.g allows at most 5625 µm² in one plate, so XCV1 of VBE1 (115 by 115 µm) is drawn as four plates of 57.5 by 57.5 µm. The schematic still holds one device, which LVS matches because parallel capacitors are merged by area; the split belongs in the schematic as well. The kit's sg13g2_pr.gds holds the one-emitter npn13G2 only, so the Nx = 10 diode of VBE1 is made from the kit's KLayout PCell by the script and read as drawn. The generator rounds a width up to 10 nm, so the fingers of MN2 (1.455 µm) and MN1D (1.685 µm) are drawn 5 nm wider, which moves the VBE1 current by 0.4 % and VBE1 by 0.1 mV.
+The kit's generator places the gate Metal2 of a 1 by 0.5 µm PMOS 0.15 µm from its contact stripes (M2.b), so S1S in the PTAT core is drawn without its own tap ring and gate vias: its well joins S1's ring and its gate leaves on Metal1. The long filter resistors are drawn as equal rppd or rhigh segments in series, which the kit's netgen setup merges into the schematic's single device: XRF of the PTAT core as 25 segments of 23.36 µm, and in VBE1 RF1 and RF2 as 35 by 44 µm, RF3 as 7 by 55 µm, RXR as 32 by 27.5 µm, the divider DIVA, DIVB and DIVH as 20, 10 and 2 segments, BR as 24 and RG as 28. Each extra pair of contact heads adds the card's end resistance, so each of these resistors extracts 0.3 to 1.1 % higher; only the supply divider carries a DC current that matters, and its ratio moves far less. The kit's rule MIM.g allows at most 5625 µm² in one plate, so CV1 of VBE1 (20 pF) is drawn as four plates of 57.5 by 57.5 µm, and the schematic holds the same four plates (m = 4). The kit's sg13g2_pr.gds holds the one-emitter npn13G2 only, so the Nx = 10 diode of VBE1 is made from the kit's KLayout PCell by the script and read as drawn. The generator rounds a width up to 10 nm, so the fingers of MN2 (1.455 µm) and MN1D (1.685 µm) were first drawn 5 nm wider, which moved the VBE1 current by 0.4 % and VBE1 by 0.1 mV. Every DAC width now lies on that grid (Whole circuit with every leaf extracted).
 
-VBE1 measures 66 278 µm², about 10 % over the 0.06 mm² of the plan, mostly in the Metal3 channels between its device rows and in the rhigh strings. The IPTAT cell draws 17.7 µA at tt against the plan's 15 µA, and the diode branch of VBE1 carries 0.82 µA; both come from the schematics, not the layout. The Metal2 to Metal5 row of the rules measurement on the PTAT core counts wide lines instead of a space, because its only line wider than 10 µm, the Metal5 bottom plate of the vbps filter capacitor, has no neighbour over a 10 µm run, so no space exists to print; the IPTAT cell has no such line.
+VBE1 measures 68 294 µm², about 14 % over the 0.06 mm² of the plan (66 278 µm² before the supply comparator's tail grew), mostly in the Metal3 channels between its device rows and in the rhigh strings. The IPTAT cell draws 17.7 µA at tt against the plan's 15 µA, and the diode branch of VBE1 carries 0.82 µA; both come from the schematics, not the layout. The Metal2 to Metal5 row of the rules measurement on the PTAT core counts wide lines instead of a space, because its only line wider than 10 µm, the Metal5 bottom plate of the vbps filter capacitor, has no neighbour over a 10 µm run, so no space exists to print; the IPTAT cell has no such line.
 
-The three cells are not yet simulated extracted in the whole circuit: signoff/pangap.toml has no layout key for them. The three planted circuit faults patch the schematics of pangap_ptat and pangap_vbe1, and once those cells have their layout keys every bench runs their extraction, so a schematic patch would move no figure. The faults must first move to the layout scripts or to netlist/pangap_core.spice, which stays SPICE. The wire loads of pangap_core stand for the bias lines between the cells and stay until the macro is drawn. No input of these cells has an antenna diode, which the macro adds (DR34).
+The wire loads of pangap_core stand for the bias lines between the cells and stay until the macro is drawn. No input of these cells has an antenna diode, which the macro adds (DR34).
+
+## Whole circuit with every leaf extracted
+
+signoff/pangap.toml gives every leaf its layout, so every bench of the whole circuit simulates the four drawn cells extracted, with the wire loads of pangap_core standing for the routing between the cells.
+
+Magic's netlists made the whole circuit about three times slower than the schematic leaves: one run of the op bench at tt_27c_3v3 took 135 s against 40 s, with 8292 circuit equations against 3212 (`signoff sim`, ngspice's rusage). VBE1 extracts as 321 transistors and 193 resistor segments against 152 and 9 in its schematic, because every unit of a split device, every dummy and every segment of a long resistor is an instance. tools/reduce.tcl (tcl/reduce.tcl) therefore turns the Magic netlist of each cell, written by `signoff extract` of the cell's own configuration, into the netlist that the whole-circuit benches simulate (`make extracted`, build/reduced/CELL.spice), and signoff/pangap.toml names it under `extracted`. signoff matches that netlist against the schematic and checks that it holds at least half of Magic's capacitance. The reduction drops transistors whose four terminals share one net, joins resistor segments in series through a net that no other device touches, giving that net's capacitance to the two ends in proportion to the resistance, and merges transistors or resistors in parallel with the same nets, w and l into one instance of m units with the units' mean junction areas. The kit's mismatch scales with m·w·l, so a merged instance draws the same spread as its units. Each merged device takes the name of the one schematic device of its kind, nets and size within 2 %, with drain and source in the schematic's order, so the benches' device probes read the same devices as on the schematic. MIM plates stay separate, because the kit's cap_cmim takes no m. VBE1 goes from 527 devices to 173, the summing stage from 127 to 30, the PTAT core from 106 to 49 and the IPTAT cell from 32 to 17. The op bench then took 44 s and gave VREF 1.04314 V, against 1.04317 V from Magic's netlist and 1.04306 V from the schematic leaves. The configurations of the cells alone still simulate Magic's netlists. In the first version of the reducer, the capacitance of a net removed from a chain of segments was shared by following every path to the chain's ends, which took 3 minutes for VBE1; each removed net's shares are now kept once found, and the output is the same.
+
+The supply dip of the enable bench (to 1.0 V in 1 µs) then gave 2.02 % of VREF error while ready_n was low at ss_m40c_3v0, -40 C, against 0.50 % with the schematic leaves (`signoff sim` of the enable bench). The comparator of the supply check, vdiv against vref, tripped at 2.0 V instead of 2.37 V. Its output cmp_a and mirror node cmp_b carry about 32 fF of wiring each, which its tail of iu/8 slewed too slowly. On copies of that run, leaving out all of VBE1's wiring capacitance gave 0.63 %, only that of the comparator's nets 0.58 %, and only that of the inverters and the ready NAND 0.86 %. The tail went to iu/4, and the first whole run on every extracted leaf then missed the row at ff_85c_3v6, at the start of the dip. At ff, -40 C, VREF falls by 0.5 % while vdd is still above 3.0 V, as the 2.6 V/µs edge couples into the stages, so the check must trip earlier. The trip points went from 2.55 V (supply not ok) and 2.75 V (ok) to 2.75 V and 2.90 V, which leaves 0.1 V below the lowest supply of 3.0 V, and the tail to iu/2, drawn as two fingers of 15 µm, because four fingers of 7.5 µm moved the rest of row g and broke its wiring. The figures below are the largest VREF error while ready_n is low in sequence 3 (%), from the sign-off runs and from copies of their run folders with the changed sizes.
+
+| supply check | ss, -40 C | tt, -40 C | ff, -40 C | ff, 85 C | ss, 85 C (return) |
+|---|---|---|---|---|---|
+| schematic leaves, tail iu/8, trips 2.55 and 2.75 V | 0.50 | 0.67 | 0.72 | 0.59 | 0.98 |
+| every leaf extracted, tail iu/8 | 2.02 | | | | 1.00 |
+| tail iu/4 | 0.75 | 1.00 | 1.10 | 1.23 | 1.00 |
+| tail iu/4, trips 2.70 and 2.85 V | 0.60 | 0.86 | 1.00 | 0.77 | 0.83 |
+| tail iu/2, trips 2.75 and 2.90 V (built) | 0.49 | 0.75 | 0.91 | 0.71 | 0.80 |
+
+The same first run missed the DAC's step row: 2.3153 mV against 2.3 mV in the model, at code 3 to 4. In the diode run the steps of one octave of codes went from 2.282 to 2.300 mV on the schematic to 2.275 to 2.316 mV, from the drawn widths of MN2 and MN1D (rounded up to 10 nm) and the extraction. The mean step is 2.295 mV, so the largest step has a window of 5 µV, and one 10 nm step of a finger moves a bit's weight by about 16 µV. The widths were searched on the grid with the diode deck of the model bench on the reduced netlist: MN1 2.04 µm a finger (was 2.0), MN1D 1.72 (1.685), MN2 1.50 (1.455) and MN2B 1.62 (1.57), which hold the VBE1 current within 0.7 % and give steps of 2.284 to 2.299 mV in the diode run and 2.2987 mV at most in the model. Neighbours on the grid failed, for example MN1D at 1.71 µm (2.339 mV) or MN2 and MN2B at 1.49 and 1.61 µm (2.301 mV). The DAC table in tcl/design.tcl was taken again from the diode run.
+
+The power-down runs (sequence 5) at ff_85c_3v6, -40 C stopped with "timestep too small" at 0.907 s and 0.146 s, in Q1 of the fourth and the first stage, at the least step of 25 fs that a step limit of 20 ms sets. With a limit of 5 ms (least step 6.25 fs) that run and the other five finish in 17 to 21 s each, with the same current within 0.01 %.
+
+The three planted circuit faults patch the schematic and the layout alike, so that the patched cell still matches its schematic and its extraction carries the fault: the PTAT core resistor taken to the substrate tie row under the array instead of to the Q8 array, the inputs of the ready NAND all on preset_n, and the pins trim_slope_1 and trim_slope_0 swapped at their receivers (in the layout, the two pin labels swapped). Each fault's build is `make netlists layout extracted`. In the first run of all three, one build failed: two fault builds ran the kit's KLayout PCell library at once to make the Nx = 10 diode of VBE1, and the library writes and removes fixed file names in the temp folder (via_stack_code_pre.py). The VBE1 script now gives the library a temp folder of its own, and six such builds at once all pass.
+
+Figures that moved by more than 2 % from the schematic leaves (clean-clone run of 3af3a5b, against the `make signoff` run of this version):
+
+| row | schematic leaves | every leaf extracted | cause |
+|---|---|---|---|
+| box after trim, tt, ss and ff (ppm/C) | 2.25, 6.65, 4.21 | 3.10, 0.84, 3.59 | the trim code moved from 16 to 15 at ss and from 15 to 14 at ff, as the chord slope moved with the VBE1 current; the box after trim changes by whole codes |
+| VREF spread after trim, 30 samples | 0.132 % | 0.173 % | other mismatch draws, because a merged instance draws once for its m units; a 30-sample estimate |
+| settling after a 10 µs ramp, tt -40 and 85 C, ss 85 C, ff -40 and 85 C (µs) | 6.49, 5.45, 7.70, 4.09, 3.45 | 7.63, 6.05, 8.72, 4.35, 3.07 | the wiring on the bias lines and filters; not isolated further, and the worst figure (ss, -40 C) is unchanged at 9.4 µs |
+| least phase margin of the buffer loops at ss (deg) | 95.4 | 89.4 | the wiring on the stage nodes; tt and ff moved by less than 0.1 deg |
+| PSRR at 10 kHz, tt, ss and ff (dB) | 58.1, 57.9, 58.6 | 53.9, 53.6, 55.0 | VBE1's wiring: a copy of the tt run without it gives 57.4 dB, without the stages' 54.4, the PTAT core's 54.5 and the IPTAT cell's 53.9 dB |
+| supply current with enable low (µA) | 0.0056 to 0.259 | 0.0021 to 0.050 | the drawn junction areas, smaller than the kit's automatic ones where fingers share a diffusion; the same netlist with the automatic areas gives 0.261 µA at ff, 85 C |
+| VREF within 1 % after enable rises (µs) | 5.48 to 11.02 | 5.71 to 11.33 | the wiring on the bias lines and filters |
+| VREF error while ready_n is low, supply sag (%) | 0.06 to 0.20 | 0.17 to 0.23 | VREF leaves its value at a higher supply with the wiring, before the check trips at 2.75 V |
+| VREF error while ready_n is low, supply dip (%) | 0.50 to 0.98 | 0.49 to 0.91 | the supply check above |
+| time to ready_n low after the pulses of sequence 2 (µs) | 3.8 to 9.7 at tt, at ss, 85 C and at ff | none at tt, at ss, 85 C and at ff, -40 C; 3.4 and 5.3 at ff, 85 C | fewer pulses of the sweep pass the receiver and lift the timer; the receiver's delay with its wiring was not measured alone |
+| model against transistors; away from the fit points (mV) | 0.029; 0.067 | 0.032; 0.070 | the model is fitted to the extracted blocks; both stay far inside 1 mV |
+| model noise against transistors at codes 16, 0 and 31 (%) | 0.11, 0.11, 0.26 | 0.10, 0.08, 0.27 | as above, against 10 % |
+| current of the presets and start-up pull-downs after settling (% of their branch) | up to 0.0034 | up to 0.0025 | leakage of off switches, below 1e-4 of the 1 % limit |
+
+The crossings and the long mismatch runs were run again with every leaf extracted (Corner crossings, Mismatch runs). doc/records.md was not: its records were made with the model fitted to the summing stages extracted and the other leaves as schematics, before the supply check and the DAC widths changed.
