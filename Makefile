@@ -67,7 +67,7 @@ build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
 	@rm -f $@
 	signoff extract signoff/$*.toml $* >build/extracted/$*.log 2>&1 \
 	  || { cat build/extracted/$*.log; echo "signoff extract failed for $*"; rm -f $@ build/reduced/$*.spice; exit 1; }
-	@grep -q '^\* $*, extracted by Magic$$' $@ || { echo "$@ is not magic's netlist"; rm -f $@; exit 1; }
+	@grep -q '^\* $*, extracted by Magic$$' $@ || { echo "$@ is not magic's netlist"; rm -f $@ build/reduced/$*.spice; exit 1; }
 
 # the netlist that the whole-circuit benches simulate: dummies dropped, units and segments merged
 build/reduced/%.spice: build/extracted/%.spice build/netlist/%.spice tcl/reduce.tcl tools/reduce.tcl
@@ -123,7 +123,7 @@ crossings: netlists layout extracted
 	  status=$$?; cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; \
 	  tail -n 1 build/crossings.log; exit $$status
 
-# long mismatch runs on the extracted stages, recorded in the design notes
+# long mismatch runs with every cell extracted, recorded in the design notes
 mismatch-trim: netlists layout extracted
 	signoff sim $(CONFIG) trim --corner tt_27c_3v3 --samples 200 -j $(JOBS) --out build/mismatch/trim
 

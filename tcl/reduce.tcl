@@ -7,8 +7,9 @@ package provide pangap::reduce 1.0
 #   dummies with all four terminals on one net go;
 #   resistor segments in series through a net that nothing else touches become one resistor,
 #   and that net's capacitance goes to the two ends, shared in proportion to the resistance;
-#   transistors or resistors in parallel (same kind, nets, w and l) become one instance with m units, whose junction
-#   areas are the units' mean, so the kit's mismatch, which scales with m w l, is unchanged;
+#   transistors or resistors in parallel (same kind, nets, w and l) become one instance with m units,
+#   whose junction areas are the units' mean. The kit scales the threshold and mobility draws with
+#   m w l, as for m units, but draws one 3 nm w and l offset for all m, which overstates that part;
 #   each merged device takes the name of the one schematic device with its kind, nets and size,
 #   so benches probe it as in the schematic.
 
@@ -429,10 +430,6 @@ proc pangap::reduce::reduce {extracted schematic_text} {
                 if {[dict get $element nodes] ne ""} {
                     dict incr counts devices_out
                 }
-            }
-            default {
-                lappend lines [line $element]
-                dict incr counts devices_out
             }
         }
     }

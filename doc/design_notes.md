@@ -269,7 +269,7 @@ The wire loads of pangap_core stand for the bias lines between the cells and sta
 
 signoff/pangap.toml gives every leaf its layout, so every bench of the whole circuit simulates the four drawn cells extracted, with the wire loads of pangap_core standing for the routing between the cells.
 
-Magic's netlists made the whole circuit about three times slower than the schematic leaves: one run of the op bench at tt_27c_3v3 took 135 s against 40 s, with 8292 circuit equations against 3212 (`signoff sim`, ngspice's rusage). VBE1 extracts as 321 transistors and 193 resistor segments against 152 and 9 in its schematic, because every unit of a split device, every dummy and every segment of a long resistor is an instance. tools/reduce.tcl (tcl/reduce.tcl) therefore turns the Magic netlist of each cell, written by `signoff extract` of the cell's own configuration, into the netlist that the whole-circuit benches simulate (`make extracted`, build/reduced/CELL.spice), and signoff/pangap.toml names it under `extracted`. signoff matches that netlist against the schematic and checks that it holds at least half of Magic's capacitance. The reduction drops transistors whose four terminals share one net, joins resistor segments in series through a net that no other device touches, giving that net's capacitance to the two ends in proportion to the resistance, and merges transistors or resistors in parallel with the same nets, w and l into one instance of m units with the units' mean junction areas. The kit's mismatch scales with m·w·l, so a merged instance draws the same spread as its units. Each merged device takes the name of the one schematic device of its kind, nets and size within 2 %, with drain and source in the schematic's order, so the benches' device probes read the same devices as on the schematic. MIM plates stay separate, because the kit's cap_cmim takes no m. VBE1 goes from 527 devices to 173, the summing stage from 127 to 30, the PTAT core from 106 to 49 and the IPTAT cell from 32 to 17. The op bench then took 44 s and gave VREF 1.04314 V, against 1.04317 V from Magic's netlist and 1.04306 V from the schematic leaves. The configurations of the cells alone still simulate Magic's netlists. In the first version of the reducer, the capacitance of a net removed from a chain of segments was shared by following every path to the chain's ends, which took 3 minutes for VBE1; each removed net's shares are now kept once found, and the output is the same.
+Magic's netlists made the whole circuit about three times slower than the schematic leaves: one run of the op bench at tt_27c_3v3 took 135 s against 40 s, with 8292 circuit equations against 3212 (`signoff sim`, ngspice's rusage). VBE1 extracts as 321 transistors and 193 resistor segments against 152 and 9 in its schematic, because every unit of a split device, every dummy and every segment of a long resistor is an instance. tools/reduce.tcl (tcl/reduce.tcl) therefore turns the Magic netlist of each cell, written by `signoff extract` of the cell's own configuration, into the netlist that the whole-circuit benches simulate (`make extracted`, build/reduced/CELL.spice), and signoff/pangap.toml names it under `extracted`. signoff matches that netlist against the schematic and checks that it holds at least half of Magic's capacitance. The reduction drops transistors whose four terminals share one net, joins resistor segments in series through a net that no other device touches, giving that net's capacitance to the two ends in proportion to the resistance, and merges transistors or resistors in parallel with the same nets, w and l into one instance of m units with the units' mean junction areas. The kit scales its threshold and mobility draws with 1/√(m·w·l), as the mean of m units would be, but draws one width and one length offset (3 nm sigma) for all m units, where separate units would average them, so that part of the spread is overstated by √m; on a DAC mirror finger of 1.5 µm it is 0.2 % against about 0.4 % from the threshold. In ngspice the m of an instance reaches the kit's transistor as its multiplier (checked with a 1 by 1 µm transistor at m = 4: its multiplier reads 4 and it carries four times the current of m = 1), and multiplies a cap_cmim as well. Each merged device takes the name of the one schematic device of its kind, nets and size within 2 %, with drain and source in the schematic's order, so the benches' device probes read the same devices as on the schematic. MIM plates stay separate, because the kit's cap_cmim takes no m. VBE1 goes from 527 devices to 173, the summing stage from 127 to 30, the PTAT core from 106 to 49 and the IPTAT cell from 32 to 17. The op bench then took 44 s and gave VREF 1.04314 V, against 1.04317 V from Magic's netlist and 1.04306 V from the schematic leaves. The configurations of the cells alone still simulate Magic's netlists. In the first version of the reducer, the capacitance of a net removed from a chain of segments was shared by following every path to the chain's ends, which took 3 minutes for VBE1; each removed net's shares are now kept once found, and the output is the same.
 
 The supply dip of the enable bench (to 1.0 V in 1 µs) then gave 2.02 % of VREF error while ready_n was low at ss_m40c_3v0, -40 C, against 0.50 % with the schematic leaves (`signoff sim` of the enable bench). The comparator of the supply check, vdiv against vref, tripped at 2.0 V instead of 2.37 V. Its output cmp_a and mirror node cmp_b carry about 32 fF of wiring each, which its tail of iu/8 slewed too slowly. On copies of that run, leaving out all of VBE1's wiring capacitance gave 0.63 %, only that of the comparator's nets 0.58 %, and only that of the inverters and the ready NAND 0.86 %. The tail went to iu/4, and the first whole run on every extracted leaf then missed the row at ff_85c_3v6, at the start of the dip. At ff, -40 C, VREF falls by 0.5 % while vdd is still above 3.0 V, as the 2.6 V/µs edge couples into the stages, so the check must trip earlier. The trip points went from 2.55 V (supply not ok) and 2.75 V (ok) to 2.75 V and 2.90 V, which leaves 0.1 V below the lowest supply of 3.0 V, and the tail to iu/2, drawn as two fingers of 15 µm, because four fingers of 7.5 µm moved the rest of row g and broke its wiring. The figures below are the largest VREF error while ready_n is low in sequence 3 (%), from the sign-off runs and from copies of their run folders with the changed sizes.
 
