@@ -39,18 +39,18 @@ let iptat_loop_gain = vecmax(mag(v(vbq)/v(iptat_sense)))
 echo "iptat_loop_gain = $&iptat_loop_gain"
 alter @vj_iptat[acmag] = 0
 
-* buffer loops: phase margin at the 0 db crossing
+* buffer loops: phase margin at the 0 db crossing; the dominant pole lies near 5 hz, so the
+* sweep starts at 1 mhz, where the loop phase is still 0
 foreach stage 1 2 3 4
   alter vj$stage acmag = 1
-  ac dec 40 1 100meg
+  ac dec 40 1m 100meg
   let loop = -v(k$stage)/v(sense$stage)
   let loop_mag = mag(loop)
   let loop_phase = cph(loop)*180/pi
   let dc_gain_db = db(loop_mag[0])
   meas ac ugf when loop_mag=1 fall=1
-  let phase_start = loop_phase[0]
   meas ac phase_at_ugf find loop_phase at=$&ugf
-  let pm_deg = 180 + phase_at_ugf - phase_start
+  let pm_deg = 180 + phase_at_ugf
   let ugf_mhz = ugf/1e6
   echo "loop_dc_db = $&dc_gain_db"
   echo "ugf_mhz = $&ugf_mhz"

@@ -214,7 +214,7 @@ The plan was reviewed before design work by reading the requirements and the arc
    * - DR42
      - A ready pin released when valid reads as ready while the macro has too little supply to pull it down, and draws current through every sleep.
      - high
-     - ready_n is pulled low only while VREF is valid; the gate of its NMOS is held to vss by 2 Mohm.
+     - ready_n is pulled low only once enable, the timer, the bias check and the supply check pass; the gate of its NMOS is held to vss by 2 Mohm.
      - enable bench, every transient sequence from vdd = 0 V, row ready_on_ramp; row enable_off_current
      - yes
    * - DR43
@@ -234,4 +234,10 @@ The plan was reviewed before design work by reading the requirements and the arc
      - medium
      - Sequences split over the bench parameter seq into six parallel runs for each corner and temperature (the slow enable edge apart from the enable cycle, whose run was the longest once every power-down finished), the sag with a 500 ns step limit, the power-down current from a 1 s run with a 20 ms step limit.
      - the clean-clone time of .ci/run, given in the design notes
+     - yes
+   * - DR46
+     - Start-up, wake-up and ready_n figures of slope code 16 stood under the datasheet's trimmed code; margins read from 1 Hz, above the dominant pole.
+     - medium
+     - Figures state code 16; margins referred to DC.
+     - stability bench from 1 mHz
      - yes

@@ -19,7 +19,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on this version, which gave SIGNOFF PASS for signoff/pangap.toml and for the configurations of the four drawn cells. signoff/pangap.toml simulates the whole circuit with every leaf extracted from its drawn layout (Magic, capacitance only), through the reduced netlists of `make extracted` (dummies dropped, parallel units and series segments merged, design notes, Whole circuit with every leaf extracted), and with the estimated wire loads of the bias lines between the cells. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs.
+Every figure below comes from one run of `make signoff` on this version, which gave SIGNOFF PASS for signoff/pangap.toml and for the configurations of the four drawn cells. signoff/pangap.toml simulates the whole circuit with every leaf extracted from its drawn layout (Magic, capacitance only), through the reduced netlists of `make extracted` (dummies dropped, parallel units and series segments merged, design notes, Whole circuit with every leaf extracted), and with the estimated wire loads of the bias lines between the cells. The model row compares the Verilog-A model, fitted by the model bench, with those transistors. The worst value over the corners tt_27c_3v3, ss_m40c_3v0 (with resistor, capacitor and HBT wcs) and ff_85c_3v6 (bcs) is given, with the corner where it occurs. The startup, stability and enable benches run at slope code 16; the datasheet (Start-up and supply, Power-down and wake-up) gives how start-up and ready_n differ at code 15.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -29,21 +29,21 @@ Every figure below comes from one run of `make signoff` on this version, which g
 | the same, stretch | at most 10 ppm/C | 3.6 ppm/C | ff_85c_3v6 | met |
 | VREF spread after trim, sigma/mean of 30 samples | at most 0.2 % | 0.173 % | tt_27c_3v3 | met |
 | PSRR at DC | at least 55 dB | 64.8 dB | ff_85c_3v6 | met |
-| settling after a 10 µs ramp | at most 20 µs | 9.4 µs | ss_m40c_3v0, -40 C | met |
-| settling after a 1 ms ramp | at most 20 µs | 0 µs | every corner | met |
+| settling after a 10 µs ramp, slope code 16 | at most 20 µs | 9.4 µs | ss_m40c_3v0, -40 C | met |
+| settling after a 1 ms ramp, slope code 16 | at most 20 µs | 0 µs | every corner | met |
 | supply current | at most 400 µA | 284 µA | tt_27c_3v3 | met |
 | VREF with the design codes | 1.00 to 1.15 V | 1.043 to 1.046 V | every corner | met |
 | sum of the four stages at 27 C | 409 to 452 mV | 444.1 mV | tt_27c_3v3 | met |
 | highest npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 0.82 V | ss_m40c_3v0, -40 C | met |
-| phase margin of each buffer loop | at least 45 deg | 89.4 deg | ss_m40c_3v0 | met |
+| phase margin of each buffer loop, referred to DC, slope code 16 | at least 45 deg | 75.2 deg | ss_m40c_3v0, stage 4 | met |
 | model against transistors, -40 to 85 C at the trimmed code | at most 1 mV | 0.032 mV | tt_27c_3v3 | met |
 | supply current with enable low, every trim bit low or high, 1 s in power-down (project's own) | at most 1 µA | 0.050 µA | ff_85c_3v6, 85 C | met |
 | enable receiver current (project's own) | at most 5 µA | 1.92 µA | ff_85c_3v6, 85 C | met |
-| VREF within 1 % after enable rises (project's own) | at most 20 µs | 11.3 µs | ss_m40c_3v0, -40 C | met |
-| largest VREF error while ready_n is low (project's own) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C, supply dip | met |
-| the same through the supply dip at -40 C (project's own, DR26) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C | met |
-| ready_n during a 10 µs ramp until VREF is valid (project's own) | at least 70 % of vlogic | 99.95 % | every corner | met |
-| time from enable, ramp or dip to ready_n low (project's own) | at most 25 µs | 21.8 µs | ss_m40c_3v0, -40 C, supply ramp | met |
+| VREF within 1 % after enable rises, slope code 16 (project's own) | at most 20 µs | 11.3 µs | ss_m40c_3v0, -40 C | met |
+| largest VREF error while ready_n is low, slope code 16 (project's own) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C, supply dip | met |
+| the same through the supply dip at -40 C, slope code 16 (project's own, DR26) | at most 1 % | 0.91 % | ff_85c_3v6, -40 C | met |
+| ready_n during a 10 µs ramp until VREF is within 1 %, slope code 16 (project's own) | at least 70 % of vlogic | 99.95 % | every corner | met |
+| time from enable, ramp or dip to ready_n low, slope code 16 (project's own) | at most 25 µs | 21.8 µs | ss_m40c_3v0, -40 C, supply ramp | met |
 | current of each power-down switch with enable high (project's own) | at most 1 % of its branch | 0.0003 % | ff_85c_3v6, 85 C | met |
 
 The project's own rows hold the supply rejection at 10 kHz at slope codes 16 and 0 to at least 40 dB (worst 53.6 dB at ss_m40c_3v0), every one of the 30 mismatch samples' box after trim to at most 30 ppm/C (worst 6.6 ppm/C) with no sample beyond the slope DAC's range, the start-up pull-downs below 1 % of the core branch after settling and the filter presets below 1 % of the VBE1 diode current, the settled VREF after every ramp and the operating point of each noise run inside the function window, and the peak gain of the PTAT core's mirror loop below 0.8 (worst 0.73). The model bench adds six rows at tt_27c_3v3: the model within 1 mV of the transistors away from its fit points (0.070 mV at slope codes 0, 10, 21 and 31 and trim_curv 11 and 13 between the fit temperatures), its noise at 100 kHz within 10 % of the transistors' at the trimmed code and at slope codes 0 and 31 (0.10, 0.08 and 0.27 %), and its slope table monotonic with every step at most 2.3 mV at 27 C (2.278 to 2.299 mV). signoff/pangap_dvbe.toml signs off the drawn summing stage alone: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its ΔVBE at 27 C (111.0 mV) and buffer offset (at most 0.021 mV) on the extraction at each corner, and the project's own measurement of two kit rules on its GDS (layout/rules.py): every part of an N+ area outside an NWell within 13.44 µm of a substrate tie (LU.b, at most 20 µm), at least 0.28 µm beside Metal1 wider than 0.3 µm (0.22 µm), 0.6 µm beside Metal2 to Metal5 wider than 0.39 µm (0.24 µm) and 0.6 µm beside the two Metal5 plates wider than 10 µm (0.6 µm). The stage has no Metal1 line wider than 10 µm and no TopMetal2, and a row holds the count of each at zero until such a line gets its own space row. signoff/pangap_ptat.toml, pangap_iptat.toml and pangap_vbe1.toml sign off the drawn PTAT core, IPTAT cell and VBE1 alone, each with zero DRC errors, an LVS match, the project's rules measurement on its GDS and one row on its extraction at each corner, fed by the other cells as schematics: the PTAT core's branch current at 27 C (3.18 to 5.36 µA against 3 to 6 µA), the IPTAT current (4.06 to 4.19 µA against 3.28 to 4.92 µA) and VBE1 at slope code 16 (within 0.01 % of the schematic's value at each corner, against 1 %). Three planted faults, each drawn in the schematic and the layout alike, are caught: a PTAT core resistor taken to ground (row function), the pins trim_slope_1 and trim_slope_0 swapped at their receivers (row model_dac_monotonic, judged on the model), and ready_n taken from the preset timer alone (row ready_dip).
@@ -81,7 +81,7 @@ nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 enable ready_n pangap_tt
 | trim_slope[4:0] | input, static, 1.2 V logic | slope trim; code 16 is the design centre, one step moves VREF by 2.28 to 2.30 mV at 27 C |
 | trim_curv[3:0] | input, static, 1.2 V logic | IPTAT share of the VBE1 current, x = code/32; the design value is 12 |
 | enable | input, 1.2 V logic | high runs the macro, low powers it down |
-| ready_n | output, open drain | pulled low only while VREF is valid; pulled up outside the macro to the logic supply |
+| ready_n | output, open drain | pulled low once enable is high, the preset timer has released, the bias and supply checks pass and a short delay has run out; it does not watch VREF, which after a 10 µs ramp at ss_m40c_3v0, 85 C and slope code 15 is still 1.1 % off when ready_n falls (datasheet, Power-down and wake-up); pulled up outside the macro to the logic supply |
 
 Every control input is received at the kit's 1.2 V logic levels on the 3.3 V supply, high at 1.08 V or more and low at 0.12 V or less: enable by an hv NMOS against a rhigh pull-up and a Schmitt trigger, each trim pin by an hv NMOS against a PMOS load from the core's mirror line, which draws at most 2 µA for each high bit with enable high and nothing with enable low. The inputs have no pull-downs, so they must be driven, and the trim code is loaded before enable rises. In the netlists the buses are written as single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 
@@ -119,9 +119,9 @@ The benches leave their curves in their run folders under build/signoff/pangap/s
 | vref_temp.png | trim, vref_temp.txt | VREF from -40 to 85 C at the trimmed slope code, at every corner |
 | noise_density.png | noise, noise_density_16.txt and noise_density_0.txt | output noise density from 10 Hz to 100 kHz at slope codes 16 and 0 |
 | psrr.png | psrr, psrr_curve_16.txt and psrr_curve_0.txt | supply rejection from 1 Hz to 10 MHz at slope codes 16 and 0 |
-| startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner |
+| startup.png | startup, startup_wave.txt | vdd and VREF on the 10 µs ramp at both temperature ends of every corner, slope code 16 |
 | trim_step.png | model, dac_table.txt at tt_27c_3v3 | VREF step between neighbouring slope codes at 27 C, for the VBE1 block run and the Verilog-A model |
-| enable_timing.png | enable, enable_wave.txt of sequences 1 and 3 | vdd, enable, VREF and ready_n around the 20 µs enable cycle and the supply dip, at each corner and temperature; a run that stopped would be left out and named in the title |
+| enable_timing.png | enable, enable_wave.txt of sequences 1 and 3 | vdd, enable, VREF and ready_n around the 20 µs enable cycle and the supply dip, at each corner and temperature and slope code 16; a run that stopped would be left out and named in the title |
 | CELL_layout.png | the GDS of `make layout` | each drawn cell: pangap_dvbe, pangap_ptat, pangap_iptat and pangap_vbe1 |
 
 Each title names the netlists behind the curves and the run that made them. The script reads every file it needs before it writes any figure, and stops with the name of each file that is missing or malformed. The output of `signoff sim` is plotted by naming its folder, its corners and the figures it holds, for example `make plots PLOT_RUN=build/sim/tt PLOT_ARGS="--corners tt_27c_3v3 noise_density"`.

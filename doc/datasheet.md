@@ -18,7 +18,7 @@ vdd = 3.0 to 3.6 V, T = -40 to 85 C, trim_curv = 12, trim_slope as returned by t
 | | ss | wcs | wcs | wcs | 3.0 V | 85 C |
 | | tt | bcs | wcs | wcs | 3.0 V | -40 C |
 
-The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this version; both with every cell extracted from its layout. The source column names the bench and, for each extreme, where it occurs.
+The figures at the sign-off corners are from `make signoff` (signoff run of signoff/pangap.toml) on this version, and those at the crossings from `make crossings` (records/pangap_crossings.toml) on this circuit, with the phase margins from its stability bench alone (`signoff sim` at each crossing) on this version; both with every cell extracted from its layout. The source column names the bench and, for each extreme, where it occurs.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -31,14 +31,14 @@ The figures at the sign-off corners are from `make signoff` (signoff run of sign
 | integrated output noise | 10 Hz to 100 kHz | | 18.9 | 21.9 | µVrms | noise bench; max at ss, 85 C, 3.0 V (crossings) |
 | PSRR | DC, slope codes 16 and 0 | 63.1 | 66.3 | | dB | psrr bench; min at ff, 85 C, 3.0 V, bcs (crossings) |
 | PSRR | 10 kHz, slope codes 16 and 0 | 53.1 | 53.9 | | dB | psrr bench; min at ff, 85 C, 3.6 V, wcs (crossings) |
-| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C | | 7.6 | 10.2 | µs | startup bench; max at ss, -40 C, 3.6 V (crossings); 9.4 at ss_m40c_3v0, -40 C |
+| settling after power-up | within 1 % of final, from the end of a 10 µs vdd ramp, -40 and 85 C, slope code 16 | | 7.6 | 10.2 | µs | startup bench; max at ss, -40 C, 3.6 V (crossings); 9.4 at ss_m40c_3v0, -40 C |
 | the same, 1 ms ramp | | | 0 | 0 | µs | startup bench, every corner and crossing |
-| supply current | after start-up, enable high | 158 | 284 | 509 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
+| supply current | after start-up, enable high, slope code 16 | 158 | 284 | 509 | µA | op bench; min at ss_m40c_3v0, max at ff_85c_3v6 |
 | output resistance | DC, 1 µA load step, 27 C | 5.2 | 6.8 | 8.3 | kΩ | model bench, stack block run, tt_27c_3v3; ss and ff from `make records` |
 | slope trim step | 27 C, neighbouring codes | 2.284 | | 2.299 | mV | model bench, VBE1 block run, tt_27c_3v3 (the model gives 2.278 to 2.299) |
 | slope trim range about code 16 | 27 C, codes 0 and 31 | -36.7 | | +34.4 | mV | model bench, VBE1 block run, tt_27c_3v3 |
-| sum of the four ΔVBE stages | 27 C | | 444.1 | | mV | op bench, tt_27c_3v3 |
-| phase margin of the four stage buffers | | 86.4 | 91.0 | | deg | stability bench; min at ss, -40 C, 3.0 V, bcs (crossings) |
+| sum of the four ΔVBE stages | 27 C, slope code 16 | | 444.1 | | mV | op bench, tt_27c_3v3 |
+| phase margin of the four stage buffers | slope code 16, referred to the loop phase at DC | 74.1 | 79.5 | | deg | stability bench, stage 4 at each; min at ss, -40 C, 3.0 V, bcs (crossings); 75.2 at ss_m40c_3v0 |
 | model against transistors | VREF, -40 to 85 C, trimmed code | | 0.032 | | mV | model bench, tt_27c_3v3 |
 | model against transistors | output noise at 100 kHz, slope codes 16, 0 and 31 | | 0.08 to 0.27 | | % | model bench, tt_27c_3v3 |
 
@@ -54,13 +54,13 @@ The limits that the specification sets on these figures are given in the README'
 | trim_slope[4:0] | digital input, static, 1.2 V logic | slope trim code; 16 is the design centre |
 | trim_curv[3:0] | digital input, static, 1.2 V logic | curvature mix x = code/32; drive to 12 (1100) |
 | enable | digital input, 1.2 V logic | high runs the macro, low powers it down |
-| ready_n | open-drain output | low only while VREF is within 1 % of its settled value; pull it up to the logic supply outside the macro |
+| ready_n | open-drain output | pulled low once enable is high, the preset timer has released, the bias and supply checks pass and a delay of a few microseconds has run out; it does not watch VREF (section Power-down and wake-up); pull it up to the logic supply outside the macro |
 
-Every control input is received on the 3.3 V supply at the levels of the kit's 1.2 V logic: high at 1.08 V or more, low at 0.12 V or less. It has no pull resistor, so it must be driven (for example from a register or fuses read into one at 1.2 V). A trim input draws at most 2 µA for each high bit with enable high (an hv NMOS against a PMOS load taken from the core's mirror line) and nothing with enable low, when its receiver output is held at vss. The enable receiver draws about 1 µA with enable high (an hv NMOS against a 2.4 MΩ pull-up, followed by a Schmitt trigger) and nothing with enable low. A register that resets to zero gives slope code 0 until it is loaded, so load the trim code before enable rises, and keep the trim inputs static while VREF is used. ready_n is an hv NMOS whose gate is held to vss by 2 MΩ, so it is released whenever the macro is off, unpowered or settling; a 100 kΩ pull-up to the 1.2 V supply draws no current while the macro sleeps. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
+Every control input is received on the 3.3 V supply at the levels of the kit's 1.2 V logic: high at 1.08 V or more, low at 0.12 V or less. It has no pull resistor, so it must be driven (for example from a register or fuses read into one at 1.2 V). A trim input draws at most 2 µA for each high bit with enable high (an hv NMOS against a PMOS load taken from the core's mirror line) and nothing with enable low, when its receiver output is held at vss. The enable receiver draws about 1 µA with enable high (an hv NMOS against a 2.4 MΩ pull-up, followed by a Schmitt trigger) and nothing with enable low. A register that resets to zero gives slope code 0 until it is loaded, so load the trim code before enable rises, and keep the trim inputs static while VREF is used. ready_n is an hv NMOS whose gate is held to vss by 2 MΩ, so it is released whenever the macro is off or unpowered and until the conditions of the pin table pass; a 100 kΩ pull-up to the 1.2 V supply draws no current while the macro sleeps. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 
 ## Output
 
-The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches; each stage buffer has a phase margin of at least 86.4 degrees over the corners and crossings.
+The last summing stage drives vref directly, with an output resistance of about 6.8 kΩ at 27 C, which is set by the transconductance of its eight-emitter array. A DC load of 1 µA therefore lowers VREF by about 6.8 mV, and VREF should be buffered before it feeds a resistive load. The output is stable with the 2 pF load of the sign-off benches. At slope code 16 each stage buffer has a phase margin of at least 74.1 degrees over the corners and crossings, with unity loop gain between 0.68 and 1.6 MHz.
 
 ## Trim
 
@@ -83,7 +83,7 @@ Each slope code moves VREF by 2.28 to 2.30 mV at 27 C, and the range is -36.7 to
 
 ## Start-up and supply
 
-The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.4 µs of the end of the ramp at both temperature ends of each sign-off corner and within 10.2 µs at every crossing (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. Supply dips and sags are simulated by the enable bench (section Power-down and wake-up), where ready_n stays high while VREF is more than 1 % off in every run that finishes.
+The PTAT core has its own start-up circuit, which releases once the core current flows and then draws less than 1 % of the core branch. A preset timer holds the filtered bias and mirror gates at their unfiltered lines until the bias chain has settled, and charges the 26 pF on the VBE1 node during that time, so that no filter relaxes after release. At slope code 16, VREF overshoots by up to 26 % (1.32 V, ss_m40c_3v0 at 85 C) during a 10 µs ramp and settles within 9.4 µs of the end of the ramp at both temperature ends of each sign-off corner and within 10.2 µs at every crossing (startup bench). After a 1 ms ramp VREF has settled before the ramp ends and does not overshoot. At other slope codes, such as 15, VREF undershoots after the preset releases and settles later: at code 15, the trimmed code of ss_m40c_3v0, it falls to 1.028 V at 85 C and settles 14.7 µs after the end of the ramp, against 8.7 µs at code 16 (`signoff sim` of the startup bench at slope code 15, and `make signoff`). Supply dips and sags are simulated by the enable bench (section Power-down and wake-up).
 
 Supply rejection is at least 63.1 dB at DC and 53.1 dB at 10 kHz over the corners and crossings, at slope codes 16 and 0.
 
@@ -91,18 +91,20 @@ Supply rejection is at least 63.1 dB at DC and 53.1 dB at 10 kHz over the corner
 
 With enable low, every bias line goes to its off rail (vbp, vbpc, vbps, vbq, vbqc, vbr and p2d to vdd, vbn and vbnc to vss), the PTAT core's start-up pull-up is cut, the anodes of the core's diodes and of VBE1 and VREF are pulled to vss, the trim receiver outputs are held at vss, and the preset timer is lifted. The macro then draws leakage only: at most 0.050 µA at ff_85c_3v6, 85 C and 2 to 4 nA elsewhere, with every trim bit low or every bit high, read 1 s after a power-up with enable low (enable bench, sequence 5; the figure includes 1 pA from each node's 1e-12 S simulator shunt). When enable rises, the start-up and the preset run as after a supply ramp.
 
-enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay. In the width sweep (enable bench, sequence 2), pulses of 30 to 190 ns change nothing at every corner and temperature, and ready_n rises only for the 250 ns pulse at ff_85c_3v6, 85 C, and falls again 3.4 µs later. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay can re-arm the timer only in part; in every run ready_n is high whenever VREF is more than 1 % from its settled value (row ready_vref_error). After a 20 µs power-down (sequence 1), VREF is within 1 % of its final value 5.7 to 11.3 µs after enable rises. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.90 V rising and 2.75 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act, and during a supply ramp from 0 V it stays above 99.9 % of the logic supply until VREF is valid.
+enable is received by an hv NMOS against a 2.4 MΩ pull-up and a Schmitt trigger, which ignores a low pulse shorter than its delay. In the width sweep (enable bench, sequence 2), pulses of 30 to 190 ns change nothing at every corner and temperature, and ready_n rises only for the 250 ns pulse at ff_85c_3v6, 85 C, and falls again 3.4 µs later. The lift of the preset timer follows enable and is not latched, so a pulse near the receiver's delay can re-arm the timer only in part; in every run of the enable bench, all at slope code 16, ready_n is high whenever VREF is more than 1 % from its settled value (row ready_vref_error). After a 20 µs power-down (sequence 1), VREF is within 1 % of its final value 5.7 to 11.3 µs after enable rises at slope code 16. ready_n is the AND of enable, the timer's release, a live check of the bias current and a supply check with hysteresis (set for 2.90 V rising and 2.75 V falling by its divider ratios), with a delay of a few microseconds on its falling edge only. It rises as soon as enable falls, before the switches act. At slope code 16 it stays above 99.9 % of the logic supply during a supply ramp from 0 V until VREF is within 1 % of its settled value.
+
+ready_n does not watch VREF. At slope code 16 its delay outlasts the settling of VREF, but at codes where VREF undershoots after the preset releases (section Start-up and supply), VREF recovers more slowly than the delay. At slope code 15 at ss_m40c_3v0 and 85 C, ready_n falls 13.7 µs after the end of a 10 µs ramp while VREF is still 1.10 % below its settled value, and after a 20 µs power-down VREF is within 1 % only 15.0 µs after enable rises, 0.4 µs after ready_n falls. At slope code 14 at ff_85c_3v6 and 85 C, VREF is 0.997 % off when ready_n falls (`signoff sim` of the enable bench, sequence 1, at each of those codes). ready_n low is therefore not by itself a sign that VREF is within 1 % at every slope code.
 
 | parameter | conditions | min | max | unit |
 |---|---|---|---|---|
 | supply current, enable low | every trim bit low or high, -40 and 85 C | 0.002 | 0.050 | µA |
 | enable receiver current | enable high | 0.72 | 1.92 | µA |
-| VREF within 1 % after enable rises | after 20 µs low | 5.7 | 11.3 | µs |
-| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or cycle, or a supply dip | 3.1 | 21.8 | µs |
-| largest VREF error while ready_n is low | ramp, enable cycle and pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs | | 0.91 | % |
+| VREF within 1 % after enable rises | after 20 µs low, slope code 16 | 5.7 | 11.3 | µs |
+| time to ready_n low | from the end of a 10 µs ramp, an enable pulse or cycle, or a supply dip, slope code 16 | 3.1 | 21.8 | µs |
+| largest VREF error while ready_n is low | ramp, enable cycle and pulses, dip to 1.0 V for 20 µs, sag from 3.6 to 1.5 V over 300 µs, slope code 16 | | 0.91 | % |
 | current of a power-down switch with enable high | share of the branch it touches | | 0.0003 | % |
 
-The figures come from all 30 runs of the enable bench at the three corners, -40 and 85 C (`make signoff`). The plot below shows the enable cycle and the supply dip at every corner.
+The figures in the table come from all 30 runs of the enable bench at the three corners, -40 and 85 C, at slope code 16 (`make signoff`). The plot below shows the enable cycle and the supply dip at every corner at that code.
 
 ![enable cycle and supply dip](plots/enable_timing.png)
 
@@ -118,7 +120,7 @@ All curves below come from the same `make signoff` run, drawn by `make plots` (t
 
 ![supply rejection against frequency](plots/psrr.png)
 
-![start-up after a 10 µs ramp](plots/startup.png)
+![start-up after a 10 µs ramp at slope code 16](plots/startup.png)
 
 ![slope trim step against code](plots/trim_step.png)
 

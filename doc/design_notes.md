@@ -56,7 +56,7 @@ The timer follows the mix current rather than a settled-bias check, and releases
 
 ## Summing stage
 
-A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 91 to 93 degrees at about 1 MHz (stability bench, tt). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe were therefore unused and were removed. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
+A Miller capacitor alone gave the buffer about 37 degrees of phase margin because of its right-half-plane zero. A 3.6 kΩ rppd in series, near 1/gm of the shunt, gives 79.5 to 83.7 degrees referred to DC at about 1 MHz (stability bench, tt, every leaf extracted). The sink's cascode gate is made inside the cell from its reference current through a 75 kΩ rhigh, because the common vbnc line put the sink cascode in triode at ff_85c_3v6 with the low stage-1 input. The vbn and vbnc ports of pangap_dvbe were therefore unused and were removed. The stage's white noise is 21.7 nV/rtHz in its block bench against a budget of 20, set by the buffer pair and its load.
 
 ## Summing stage: excess over the ideal ΔVBE
 
@@ -167,7 +167,7 @@ The first clean-clone run of .ci/run with these options took 31 min 10 s on 8 co
 
 ## Corner crossings
 
-`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml). Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on this circuit with every leaf extracted (reduced netlists, Whole circuit with every leaf extracted), the trim pins driven at vlogic through their receivers and enable high; its verdict is SIGNOFF PASS, and it took about 3 minutes on 8 cores. The previous run, with the summing stages extracted and the other leaves as schematics, gave the same noise within 0.1 nV/rtHz, 3.5 to 4.5 dB more PSRR at 10 kHz, settling within 1.0 µs and phase margins within 0.1 deg of these; it trimmed to codes 16, 15, 15, 15, 16 and 7, and drew 1 to 6 µA less.
+`make crossings` runs every bench once at six crossings of the sign-off corners (records/pangap_crossings.toml). Each row runs at the crossing's own temperature and supply, and the collector-emitter row at the crossing's supply. The start-up rows run after a 10 µs and after a 1 ms ramp, because the 1 ms ramp stopped at the sixth crossing before the simulator options were changed (Simulator options for every crossing). The mismatch run and the rows specified at tt alone are left out. An earlier run, on the circuit before the filter presets, missed settling at the three crossings with wcs passives (30.4, 32.6 and 28.1 µs), because the wcs rppd and MIM corners lengthened the relaxing VBE1 gate filters. The run below is on this circuit with every leaf extracted (reduced netlists, Whole circuit with every leaf extracted), the trim pins driven at vlogic through their receivers and enable high; its verdict is SIGNOFF PASS, and it took about 3 minutes on 8 cores. The phase margins were taken again from the stability bench alone at each crossing (`signoff sim`) once its margin was referred to DC (Slope code and phase reference of the datasheet). The previous run, with the summing stages extracted and the other leaves as schematics, gave the same noise within 0.1 nV/rtHz, 3.5 to 4.5 dB more PSRR at 10 kHz, settling within 1.0 µs and, read from 1 Hz in both, phase margins within 0.1 deg of this run's; it trimmed to codes 16, 15, 15, 15, 16 and 7, and drew 1 to 6 µA less.
 
 | row | limit | ss, -40 C, 3.6 V, wcs | ff, 85 C, 3.0 V, bcs | ss, -40 C, 3.0 V, bcs | ff, 85 C, 3.6 V, wcs | ss, 85 C, 3.0 V, wcs | tt, -40 C, 3.0 V, bcs res, wcs cap and HBT |
 |---|---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ The first clean-clone run of .ci/run with these options took 31 min 10 s on 8 co
 | VREF at the design codes (V) | 1.00 to 1.15 | 1.046 | 1.044 | 1.042 | 1.048 | 1.047 | 1.055 |
 | supply current (µA) | none | 164 | 497 | 252 | 317 | 302 | 254 |
 | highest npn13G2 VCE (V) | at most 1.5 | 0.82 | 0.71 | 0.82 | 0.71 | 0.71 | 0.83 |
-| least phase margin (deg) | at least 45 | 95.4 | 90.3 | 86.4 | 92.3 | 91.1 | 91.1 |
+| least phase margin, referred to DC (deg) | at least 45 | 74.4 | 84.1 | 74.1 | 83.2 | 81.7 | 76.9 |
 | ptat core loop gain | at most 0.8 | 0.70 | 0.73 | 0.73 | 0.70 | 0.70 | 0.73 |
 | ptat core VDS margin (mV) | at least 100 | 114.2 | 110.2 | 154.4 | 175.2 | 215.6 | 152.3 |
 | stage 1 input (V) | 0.45 to 1.1 | 0.706 | 0.508 | 0.702 | 0.512 | 0.511 | 0.713 |
@@ -195,7 +195,7 @@ Both long runs simulate every leaf extracted, through the reduced netlists, with
 
 `make mismatch-trim` runs the trim bench over 200 mismatch samples at tt_27c_3v3, each sample trimmed on its own readings at 27 and 85 C. Every sample finished, in about 7 minutes on 8 cores; the sweep runs down from 85 C, because in an earlier run on the schematic leaves two samples' operating points at -40 C failed, and it gave the same box either way on the samples tried. Untrimmed, VREF at code 16 spreads with a sigma of 6.9 mV at 27 C (1.0283 to 1.0611 V). The trim procedure returned codes 8 to 23 (sigma 3.1 codes) and flagged no sample beyond the slope DAC's range. After trim the box temperature coefficient lies between 0.79 and 7.38 ppm/C (sigma 1.60 ppm/C), and VREF at 27 C lies between 1.0393 and 1.0468 V with a sigma/mean of 0.145 % (1.51 mV), against 0.2 % for a 3-sigma spread of 0.6 %. The run on the schematic leaves, before the supply check and the DAC widths changed, gave a sigma of 7.1 mV untrimmed, codes 9 to 24, 0.83 to 7.90 ppm/C and 0.144 %.
 
-`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml), with the trim pins and enable driven at vlogic. Every sample starts and settles. Settling takes 8.6 to 10.1 µs at -40 C and 8.6 to 13.8 µs at 85 C (sample 24), against 20 µs. The settled VREF lies between 1.037 and 1.058 V at -40 C and between 1.031 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch after settling in every sample, and the filter presets at most 7.6e-4 % of the VBE1 diode current. The run on the schematic leaves gave 8.6 to 10.2 µs and 7.4 to 10.8 µs.
+`make mismatch-startup` runs the startup bench over 30 mismatch samples at ss_m40c_3v0 after a 10 µs ramp, at -40 and 85 C (records/pangap_startup_mismatch.toml), with the trim pins and enable driven at vlogic and slope code 16. Every sample starts and settles. Settling takes 8.6 to 10.1 µs at -40 C and 8.6 to 13.8 µs at 85 C (sample 24), against 20 µs. The settled VREF lies between 1.037 and 1.058 V at -40 C and between 1.031 and 1.067 V at 85 C, untrimmed. The start-up pull-downs carry at most 1.0e-5 % of the core branch after settling in every sample, and the filter presets at most 7.6e-4 % of the VBE1 diode current. The run on the schematic leaves gave 8.6 to 10.2 µs and 7.4 to 10.8 µs.
 
 The crossing of bcs resistors with wcs HBT and capacitors (Corner crossings) trims to code 7. With the sigma of 3.1 codes of the 200-sample run, code 0 lies 2.2 sigma below it, so about 1.3 % of the parts made at that crossing would need a code below 0 and be flagged. No row holds the trim range at a crossing, and no mismatch run was made there.
 
@@ -294,7 +294,7 @@ Figures that moved by more than 2 % from the schematic leaves (clean-clone run o
 | box after trim, tt, ss and ff (ppm/C) | 2.25, 6.65, 4.21 | 3.10, 0.84, 3.59 | the trim code moved from 16 to 15 at ss and from 15 to 14 at ff, as the chord slope moved with the VBE1 current; the box after trim changes by whole codes |
 | VREF spread after trim, 30 samples | 0.132 % | 0.173 % | other mismatch draws, because a merged instance draws once for its m units; a 30-sample estimate |
 | settling after a 10 µs ramp, tt -40 and 85 C, ss 85 C, ff -40 and 85 C (µs) | 6.49, 5.45, 7.70, 4.09, 3.45 | 7.63, 6.05, 8.72, 4.35, 3.07 | the wiring on the bias lines and filters; not isolated further, and the worst figure (ss, -40 C) is unchanged at 9.4 µs |
-| least phase margin of the buffer loops at ss (deg) | 95.4 | 89.4 | the wiring on the stage nodes; tt and ff moved by less than 0.1 deg |
+| least phase margin of the buffer loops at ss, read from 1 Hz (deg) | 95.4 | 89.4 | the wiring on the stage nodes; tt and ff moved by less than 0.1 deg |
 | PSRR at 10 kHz, tt, ss and ff (dB) | 58.1, 57.9, 58.6 | 53.9, 53.6, 55.0 | VBE1's wiring: a copy of the tt run without it gives 57.4 dB, without the stages' 54.4, the PTAT core's 54.5 and the IPTAT cell's 53.9 dB |
 | supply current with enable low (µA) | 0.0056 to 0.259 | 0.0021 to 0.050 | the drawn junction areas, smaller than the kit's automatic ones where fingers share a diffusion; the same netlist with the automatic areas gives 0.261 µA at ff, 85 C |
 | VREF within 1 % after enable rises (µs) | 5.48 to 11.02 | 5.71 to 11.33 | the wiring on the bias lines and filters |
@@ -306,3 +306,9 @@ Figures that moved by more than 2 % from the schematic leaves (clean-clone run o
 | current of the presets and start-up pull-downs after settling (% of their branch) | up to 0.0034 | up to 0.0025 | leakage of off switches, below 1e-4 of the 1 % limit |
 
 The crossings and the long mismatch runs were run again with every leaf extracted (Corner crossings, Mismatch runs). doc/records.md was not: its records were made with the model fitted to the summing stages extracted and the other leaves as schematics, before the supply check and the DAC widths changed.
+
+## Slope code and phase reference of the datasheet
+
+The datasheet's table holds for the code that the trim procedure returns unless a row states otherwise, but the startup, enable and stability benches run at slope code 16, the fixture's default, and their rows stated no code. Runs at the trimmed code of ss_m40c_3v0 showed the difference (`signoff sim` with slope 15, 85 C). After the preset releases, VREF falls from 1.147 to 1.028 V at 21 µs and recovers over several microseconds, so it settles 14.7 µs after the end of the 10 µs ramp, against 8.7 µs at code 16 in `make signoff`. The enable bench's sequence 1 at the same code gives ready_n low 13.7 µs after the ramp while VREF is 1.10 % from its settled value, ready_n 0.54 % of vlogic before VREF enters its band, and VREF within 1 % 15.0 µs after the enable cycle, 0.4 µs after ready_n fell there. At ff_85c_3v6, 85 C and code 14, VREF is 0.997 % off when ready_n falls, 4.6 µs after the ramp. ready_n is the AND of enable, the timer, the bias check and the supply check behind a fixed delay on its falling edge, and it does not watch VREF, so the delay that covers code 16 is too short at code 15. Every figure of these benches now states slope code 16, and the datasheet gives the code 15 runs. No circuit change was made, because the specification sets no row on ready_n; settling stays within 20 µs in both code 15 runs.
+
+The stability bench took the margin as 180 degrees plus the phase at unity gain less the phase at 1 Hz, its first point. The buffer loops have their dominant pole near 5 Hz, so at 1 Hz they had already lost several degrees and every margin read high. The buffer sweep now starts at 1 mHz, where the loop phase is 0, and the margin is 180 degrees plus the phase at unity gain. At tt_27c_3v3 the least margin went from 91.0 to 79.5 degrees (stage 4, unity gain at 1.02 MHz), at ss_m40c_3v0 from 89.4 to 75.2 and over the crossings from 86.4 to 74.1 degrees (ss, -40 C, 3.0 V, bcs), against the 45 degrees of the stability row (`signoff sim` of the stability bench at the three corners and the six crossings).
