@@ -81,7 +81,7 @@ nref vdd vss vref ts4 ts3 ts2 ts1 ts0 tc3 tc2 tc1 tc0 enable ready_n pangap_tt
 | trim_slope[4:0] | input, static, 1.2 V logic | slope trim; code 16 is the design centre, one step moves VREF by 2.28 to 2.30 mV at 27 C |
 | trim_curv[3:0] | input, static, 1.2 V logic | IPTAT share of the VBE1 current, x = code/32; the design value is 12 |
 | enable | input, 1.2 V logic | high runs the macro, low powers it down |
-| ready_n | output, open drain | pulled low once enable is high, the preset timer has released, the bias and supply checks pass and a short delay has run out; it does not watch VREF, which after a 10 µs ramp at ss_m40c_3v0, 85 C and slope code 15 is still 1.1 % off when ready_n falls (datasheet, Power-down and wake-up); pulled up outside the macro to the logic supply |
+| ready_n | output, open drain | pulled low by the ready logic once the macro has started, without watching VREF (datasheet, Power-down and wake-up); pulled up outside the macro to the logic supply |
 
 Every control input is received at the kit's 1.2 V logic levels on the 3.3 V supply, high at 1.08 V or more and low at 0.12 V or less: enable by an hv NMOS against a rhigh pull-up and a Schmitt trigger, each trim pin by an hv NMOS against a PMOS load from the core's mirror line, which draws at most 2 µA for each high bit with enable high and nothing with enable low. The inputs have no pull-downs, so they must be driven, and the trim code is loaded before enable rises. In the netlists the buses are written as single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 

@@ -54,9 +54,9 @@ The limits that the specification sets on these figures are given in the README'
 | trim_slope[4:0] | digital input, static, 1.2 V logic | slope trim code; 16 is the design centre |
 | trim_curv[3:0] | digital input, static, 1.2 V logic | curvature mix x = code/32; drive to 12 (1100) |
 | enable | digital input, 1.2 V logic | high runs the macro, low powers it down |
-| ready_n | open-drain output | pulled low once enable is high, the preset timer has released, the bias and supply checks pass and a delay of a few microseconds has run out; it does not watch VREF (section Power-down and wake-up); pull it up to the logic supply outside the macro |
+| ready_n | open-drain output | pulled low by the ready logic once the macro has started, without watching VREF (section Power-down and wake-up); pull it up to the logic supply outside the macro |
 
-Every control input is received on the 3.3 V supply at the levels of the kit's 1.2 V logic: high at 1.08 V or more, low at 0.12 V or less. It has no pull resistor, so it must be driven (for example from a register or fuses read into one at 1.2 V). A trim input draws at most 2 µA for each high bit with enable high (an hv NMOS against a PMOS load taken from the core's mirror line) and nothing with enable low, when its receiver output is held at vss. The enable receiver draws about 1 µA with enable high (an hv NMOS against a 2.4 MΩ pull-up, followed by a Schmitt trigger) and nothing with enable low. A register that resets to zero gives slope code 0 until it is loaded, so load the trim code before enable rises, and keep the trim inputs static while VREF is used. ready_n is an hv NMOS whose gate is held to vss by 2 MΩ, so it is released whenever the macro is off or unpowered and until the conditions of the pin table pass; a 100 kΩ pull-up to the 1.2 V supply draws no current while the macro sleeps. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
+Every control input is received on the 3.3 V supply at the levels of the kit's 1.2 V logic: high at 1.08 V or more, low at 0.12 V or less. It has no pull resistor, so it must be driven (for example from a register or fuses read into one at 1.2 V). A trim input draws at most 2 µA for each high bit with enable high (an hv NMOS against a PMOS load taken from the core's mirror line) and nothing with enable low, when its receiver output is held at vss. The enable receiver draws about 1 µA with enable high (an hv NMOS against a 2.4 MΩ pull-up, followed by a Schmitt trigger) and nothing with enable low. A register that resets to zero gives slope code 0 until it is loaded, so load the trim code before enable rises, and keep the trim inputs static while VREF is used. ready_n is an hv NMOS whose gate is held to vss by 2 MΩ, so it is released whenever the macro is off or unpowered and until its ready logic passes; a 100 kΩ pull-up to the 1.2 V supply draws no current while the macro sleeps. In the netlists and the model the buses are single nets, trim_slope_4 to trim_slope_0 and trim_curv_3 to trim_curv_0.
 
 ## Output
 
